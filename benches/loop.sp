@@ -1,0 +1,129 @@
+ducdrop regulator loop gain, Tian probe at the OTA input
+* ============================================================================
+* loop.sp  regulator loop gain at both levels and loads
+* ============================================================================
+.include netlist/ldo.spice
+
+* ----------------------------------------------------------------------------
+* Supplies and inputs
+* ----------------------------------------------------------------------------
+vvin    vin_src   vss  dc {vin}
+rvin    vin_src   vin  1
+vvdd    vdd_src   vss  dc {vdd}
+rvdd    vdd_src   vdd  1
+vground vss       0    dc 0
+vvref   vref_src  vss  dc 0.6
+rvref   vref_src  vref 2k
+
+vlevel  level_src vss  dc {vdd}
+rlevel  level_src level 1k
+
+* trim word 10000
+vtrim4  trim4_src vss  dc {vdd}
+rtrim4  trim4_src trim4 1k
+rtrim3  trim3     vss  1k
+rtrim2  trim2     vss  1k
+rtrim1  trim1     vss  1k
+rtrim0  trim0     vss  1k
+
+* ----------------------------------------------------------------------------
+* Regulator, leaves as in netlist/ldo.spice with the loop opened at fb
+* ----------------------------------------------------------------------------
+xbias   vin vdd vss pbias nbias pcas ncas ithr bias
+xgood   vin vdd vss vref ref good goodb supply_good
+xota    vin vss inp ref amp pbias nbias pcas ncas ldo_ota
+xbuffer vin vss amp gate pbias good ldo_buffer
+xpass   vin vddint gate good ldo_pass
+xdiv    vin vdd vss vddint level trim4 trim3 trim2 trim1 trim0 fb tap_low
++       tap_high ldo_divider
+
+* Tian probe
+vprobe  fb  inp  dc 0 ac 1
+iprobe  vss fb   dc 0 ac 0
+
+* us_comp gate load while idle, estimate
+ctaplow  tap_low  vss 50f
+ctaphigh tap_high vss 50f
+
+* ----------------------------------------------------------------------------
+* Load
+* ----------------------------------------------------------------------------
+xcload  vddint vss cap_cmim w=365u l=365u
+iload   vddint vss dc 2m
+
+.control
+save fb vprobe#branch vdd_src
+op
+let vdd_now = v(vdd_src)
+set vdd_level = "$&vdd_now"
+set pm_worst = 1000
+set fc_low = 1e12
+set fc_high = 0
+set failed = 0
+
+foreach level 1 0
+  if $level = 1
+    alter vlevel dc = $vdd_level
+  else
+    alter vlevel dc = 0
+  end
+  foreach load 2m 0.1m
+    alter iload dc = $load
+
+    * voltage injection, then current injection
+    alter vprobe acmag = 1
+    alter iprobe acmag = 0
+    ac dec 20 10 1g
+    set voltage_run = $curplot
+    alter vprobe acmag = 0
+    alter iprobe acmag = 1
+    ac dec 20 10 1g
+    let vu = {$voltage_run}.v(fb)
+    let iu = {$voltage_run}.i(vprobe)
+    let vv = v(fb)
+    let iv = i(vprobe)
+
+    let gain = -1/(1-1/(2*(iu*vv - vu*iv) + vu + iv))
+    let gain_db = db(gain)
+    let gain_deg = 180/pi*cph(gain)
+
+    * a failed meas keeps the sentinel
+    let case_crossover_hz = -1
+    let case_phase_deg = -1000
+    meas ac case_crossover_hz when gain_db=0 fall=1
+    meas ac case_phase_deg find gain_deg when gain_db=0 fall=1
+    if case_crossover_hz < 0
+      echo "loop: no crossover at level $level, load $load"
+      set failed = 1
+    end
+    if case_phase_deg < -900
+      echo "loop: no phase at level $level, load $load"
+      set failed = 1
+    end
+    let pm = 180 + case_phase_deg
+    let fc_mhz = case_crossover_hz/1e6
+    echo "level $level load $load: crossover $&fc_mhz MHz, margin $&pm deg"
+    if pm < $pm_worst
+      set pm_worst = "$&pm"
+    end
+    if $load = 2m
+      if fc_mhz < $fc_low
+        set fc_low = "$&fc_mhz"
+      end
+      if fc_mhz > $fc_high
+        set fc_high = "$&fc_mhz"
+      end
+    end
+  end
+end
+
+if $failed > 0
+  echo "loop: measurement failed"
+  quit 1
+end
+echo "pm_deg = $pm_worst"
+echo "crossover_mhz = $fc_low"
+echo "crossover_max_mhz = $fc_high"
+quit 0
+.endc
+.end

@@ -1,0 +1,126 @@
+# ============================================================================
+# measure.py  waveform measurements shared by the bench scripts
+# ============================================================================
+
+import math
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ----------------------------------------------------------------------------
+# Reading
+# ----------------------------------------------------------------------------
+
+def read_table(path, columns):
+    """Columns of an ngspice wrdata file written with wr_singlescale and wr_vecnames."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}")
+    if len(lines) < 3:
+        raise MeasureError(f"{path} holds no waveform")
+
+    names = [name.lower() for name in lines[0]]
+    missing = [name for name in columns if name.lower() not in names]
+    if missing:
+        raise MeasureError(f"{path} lacks {', '.join(missing)}")
+
+    table = {name: [] for name in names}
+    for number, row in enumerate(lines[1:], start=2):
+        if len(row) != len(names):
+            raise MeasureError(f"{path} line {number} has {len(row)} fields, not {len(names)}")
+        for name, field in zip(names, row):
+            try:
+                value = float(field)
+            except ValueError:
+                raise MeasureError(f"{path} line {number}: '{field}' is not a number")
+            if not math.isfinite(value):
+                raise MeasureError(f"{path} line {number}: {field}")
+            table[name].append(value)
+
+    time = table[names[0]]
+    if any(later < earlier for earlier, later in zip(time, time[1:])):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {"time": time, **{name: table[name.lower()] for name in columns}}
+
+
+# ----------------------------------------------------------------------------
+# Waveform operations
+# ----------------------------------------------------------------------------
+
+def crossings(time, values, level, direction):
+    """Times at which values cross level, rising (+1) or falling (-1), linearly interpolated."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        if direction > 0 and before < 0 <= after or direction < 0 and before > 0 >= after:
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def value_at(time, values, instant):
+    if not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"{instant:.4g} s lies outside the run")
+    for index in range(1, len(time)):
+        if time[index] >= instant:
+            span = time[index] - time[index - 1]
+            share = 0.0 if span == 0 else (instant - time[index - 1]) / span
+            return values[index - 1] + share * (values[index] - values[index - 1])
+    return values[-1]
+
+
+def window(time, values, start, stop):
+    """Samples inside [start, stop] with both ends interpolated in."""
+    if stop <= start:
+        raise MeasureError(f"empty window {start:.4g} to {stop:.4g} s")
+    inner = [(t, v) for t, v in zip(time, values) if start < t < stop]
+    return [(start, value_at(time, values, start))] + inner + [(stop, value_at(time, values, stop))]
+
+
+def lowest(time, values, start, stop):
+    return min(v for _, v in window(time, values, start, stop))
+
+
+def highest(time, values, start, stop):
+    return max(v for _, v in window(time, values, start, stop))
+
+
+def mean(time, values, start, stop):
+    """Time-weighted mean over [start, stop]."""
+    points = window(time, values, start, stop)
+    area = sum((t1 - t0) * (v0 + v1) / 2 for (t0, v0), (t1, v1) in zip(points, points[1:]))
+    return area / (stop - start)
+
+
+def settle_time(time, values, start, stop, low, high):
+    """Time from start until values last enter [low, high] for good, or None if outside at stop."""
+    points = window(time, values, start, stop)
+    if not low <= points[-1][1] <= high:
+        return None
+    last_out = start
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        if low <= v0 <= high:
+            continue
+        if not low <= v1 <= high:
+            last_out = t1
+        else:
+            edge = low if v0 < low else high
+            last_out = t0 + (edge - v0) / (v1 - v0) * (t1 - t0)
+    return last_out - start
+
+
+def undershoot_mv(time, values, start, stop, settled):
+    """Depth below the settled level in mV; zero when the hop never went below it."""
+    return max(0.0, settled - lowest(time, values, start, stop)) * 1e3
+
+
+def word(bits):
+    """Integer of logic levels given MSB first, each already 0 or 1."""
+    value = 0
+    for bit in bits:
+        value = 2 * value + bit
+    return value

@@ -1,0 +1,132 @@
+# ============================================================================
+# test_measure.py  known answers and bad input for the bench measurements
+# ============================================================================
+
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+sys.path.insert(0, os.path.join(HERE, "cases"))
+
+import measure  # noqa: E402
+import system_post  # noqa: E402
+import system_record  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+# ----------------------------------------------------------------------------
+# Waveform operations
+# ----------------------------------------------------------------------------
+
+def test_crossings_direction():
+    time = [0.0, 1.0, 2.0]
+    ramp_up, ramp_down = [0.0, 1.0, 1.0], [1.0, 0.0, 0.0]
+    assert measure.crossings(time, ramp_up, 0.25, +1) == pytest.approx([0.25])
+    assert measure.crossings(time, ramp_up, 0.25, -1) == []
+    assert measure.crossings(time, ramp_down, 0.25, -1) == pytest.approx([0.75])
+    assert measure.crossings(time, ramp_down, 0.25, +1) == []
+
+
+def test_mean_and_extremes():
+    time, values = [0.0, 1.0, 2.0], [0.0, 2.0, 0.0]
+    assert measure.mean(time, values, 0.0, 2.0) == pytest.approx(1.0)
+    assert measure.mean(time, values, 0.0, 1.0) == pytest.approx(1.0)
+    assert measure.highest(time, values, 0.0, 2.0) == pytest.approx(2.0)
+    assert measure.lowest(time, values, 0.5, 1.5) == pytest.approx(1.0)
+
+
+def test_settle_time_known_answer():
+    time = [0.0, 10.0, 20.0, 30.0]
+    values = [1.2, 0.9, 0.9, 0.9]
+    # enters 0.885..0.915 where the ramp passes 0.915: t = 9.5
+    assert measure.settle_time(time, values, 0.0, 30.0, 0.885, 0.915) == pytest.approx(9.5)
+    assert measure.settle_time(time, values, 0.0, 5.0, 0.885, 0.915) is None
+
+
+def test_settle_time_counts_a_late_excursion():
+    time = [0.0, 10.0, 12.0, 14.0, 30.0]
+    values = [1.2, 0.9, 0.86, 0.9, 0.9]
+    settled = measure.settle_time(time, values, 0.0, 30.0, 0.885, 0.915)
+    assert settled == pytest.approx(12.0 + 2.0 * 25 / 40)
+
+
+def test_undershoot_never_negative():
+    time, values = [0.0, 1.0, 2.0], [0.95, 0.93, 0.94]
+    assert measure.undershoot_mv(time, values, 0.0, 2.0, 0.9) == 0.0
+    assert measure.undershoot_mv(time, [0.95, 0.88, 0.9], 0.0, 2.0, 0.9) == pytest.approx(20.0)
+
+
+def test_word_msb_first():
+    assert measure.word([1, 0, 0, 0]) == 8
+    assert measure.word([0, 0, 0, 1]) == 1
+
+
+# ----------------------------------------------------------------------------
+# System bench figures
+# ----------------------------------------------------------------------------
+
+def figures(tmp_path, **options):
+    path = tmp_path / "system.dat"
+    path.write_text(system_record.record(**options))
+    return system_post.figures(measure.read_table(str(path), system_post.COLUMNS))
+
+
+def test_system_known_answer(tmp_path):
+    result = figures(tmp_path)
+    assert result["function"] == 1
+    assert result["code"] == 5
+    assert result["undershoot_mv"] == pytest.approx(7.0, abs=0.3)
+    assert result["undershoot_untrimmed_mv"] == pytest.approx(40.0, abs=0.3)
+    assert result["landing_lowest_v"] == pytest.approx(0.893, abs=1e-4)
+    # 1.2 V to 0.915 V of a 4 ns ramp to 0.893 V
+    assert result["downhop_ns"] == pytest.approx(4.0 * 0.285 / 0.307, abs=0.05)
+    assert result["done_clocks"] == pytest.approx(12.3, abs=0.01)
+
+
+def test_system_picks_the_verification_hop_in_either_order(tmp_path):
+    deep_last = figures(tmp_path, trial_landings=(0.880, 0.899, 0.899, 0.899), verify_landing=0.875)
+    shallow_last = figures(tmp_path, trial_landings=(0.880, 0.875, 0.875, 0.875), verify_landing=0.899)
+    assert deep_last["undershoot_mv"] == pytest.approx(25.0, abs=0.3)
+    assert shallow_last["undershoot_mv"] == pytest.approx(1.0, abs=0.3)
+
+
+def test_system_function_fails_on_each_cause(tmp_path):
+    assert figures(tmp_path, verify_landing=0.865)["function"] == 0
+    assert figures(tmp_path, done_at=21.0e-6 - 0.1e-6)["function"] == 0
+    assert figures(tmp_path, done_at=None)["function"] == 0
+    assert figures(tmp_path, final=1.17)["function"] == 0
+
+
+def test_tap_error_takes_the_worse_tap_in_either_order(tmp_path):
+    low_worse = figures(tmp_path, strobe_tap_errors=((0.004, 0.001),))
+    high_worse = figures(tmp_path, strobe_tap_errors=((0.001, -0.004),))
+    assert max(low_worse["tap_errors_mv"]) == pytest.approx(4.0, abs=0.05)
+    assert max(high_worse["tap_errors_mv"]) == pytest.approx(4.0, abs=0.05)
+    assert len(low_worse["tap_errors_mv"]) == 5
+
+
+# ----------------------------------------------------------------------------
+# Bad input
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["garbled_number.dat", "garbled_row.dat", "nan_value.dat",
+                                  "missing_column.dat", "time_backwards.dat", "absent.dat"])
+def test_bad_files_fail(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(os.path.join(CASES, name), ["v(vddint)"])
+
+
+def test_post_script_exits_nonzero_on_bad_input(capsys):
+    assert system_post.main(["system_post.py", os.path.join(CASES, "missing_column.dat")]) == 1
+    assert "lacks" in capsys.readouterr().err
+
+
+def test_post_script_needs_one_searchstart(tmp_path):
+    text = system_record.record().replace("v(searchstart)", "v(unused)", 1)
+    path = tmp_path / "system.dat"
+    path.write_text(text)
+    assert system_post.main(["system_post.py", str(path)]) == 1
