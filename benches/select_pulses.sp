@@ -26,11 +26,11 @@ iload    vddint     0        0.1m
 * The 90 ns pulse falls before the 100 ns armed time, so its hop must come late, once the
 * timer has run out. The 2 ns pulse must not fire at all.
 vsel     sel_src    0        pwl(0 {vdd}  200n {vdd}  200.1n 0
-+                                800n 0     800.1n {vdd}  802n {vdd}  802.1n 0
-+                                1800n 0    1800.1n {vdd} 1820n {vdd} 1820.1n 0
-+                                2800n 0    2800.1n {vdd} 2890n {vdd} 2890.1n 0
-+                                3800n 0    3800.1n {vdd} 3900n {vdd} 3900.1n 0
-+                                4800n 0    4800.1n {vdd} 5200n {vdd} 5200.1n 0)
++                                700n 0     700.1n {vdd}  702n {vdd}  702.1n 0
++                                1400n 0    1400.1n {vdd} 1420n {vdd} 1420.1n 0
++                                2100n 0    2100.1n {vdd} 2190n {vdd} 2190.1n 0
++                                2800n 0    2800.1n {vdd} 2900n {vdd} 2900.1n 0
++                                3500n 0    3500.1n {vdd} 3900n {vdd} 3900.1n 0)
 rsel     sel_src    selecthigh  1k
 vclk     clk_src    0        pulse(0 {vdd} 500n 100p 100p 499.9n 1u)
 rclk     clk_src    clk      1k
@@ -67,7 +67,7 @@ xdut vin vdd 0 vddint vref clk resetn selecthigh trim4 trim3 trim2 trim1 trim0
 + searchstart fuse3 fuse2 fuse1 fuse0 dropcode3 dropcode2 dropcode1 dropcode0 done ducdrop
 
 .option method=gear reltol=1e-4
-.tran 1n 6000n
+.tran 1n 4400n
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -117,7 +117,7 @@ end
 * wrong, so the figure is left out and the row fails.
 echo "lowest_v = $&lowest_v"
 echo "late_ns = $&late_ns"
-if windows = 6
+if windows eq 6
   echo "activations = $&most"
 else
   echo "select_pulses: found $&windows falling edges instead of 6, activations not printed"

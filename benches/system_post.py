@@ -19,7 +19,7 @@ LANDING_LOW, LANDING_HIGH = 0.870, 0.915
 BAND_LOW, BAND_HIGH = 0.885, 0.915
 UPHOP_TARGET, UPHOP_TOLERANCE = 1.2, 0.015
 QUIET = 200e-9
-LANDED = 200e-9
+NO_STROBE = 50e-9
 
 
 def figures(data):
@@ -58,10 +58,14 @@ def figures(data):
     result["undershoot_mv"] = undershoot_mv(time, vddint, verify, uphop, settled)
     settle = settle_time(time, vddint, verify, uphop, BAND_LOW, BAND_HIGH)
     result["downhop_ns"] = (uphop - verify if settle is None else settle) * 1e9
-    landing_low = lowest(time, vddint, verify, uphop)
-    landing_after = value_at(time, vddint, verify + LANDED)
-    result["landing_lowest_v"] = landing_low
-    result["landing_v"] = landing_after
+    # The landing is where the dropper leaves VDDINT, read up to the strobe that follows it; what the
+    # regulator does later is in downhop_ns. With no strobe the dropper never ran.
+    strobes = rising("v(xdut.xcore.strobe)")
+    strobe = min([t for t in strobes if verify < t < uphop], default=verify + NO_STROBE)
+    landing = lowest(time, vddint, verify, strobe)
+    low_level = lowest(time, vddint, verify, uphop)
+    result["landing_v"] = landing
+    result["lowest_v"] = low_level
 
     # up-hop
     final = mean(time, vddint, time[-1] - QUIET, time[-1])
@@ -73,7 +77,7 @@ def figures(data):
     if dones:
         result["done_clocks"] = (dones[0] - start) / CLOCK_PERIOD
     result["function"] = int(bool(dones) and dones[0] - start <= DONE_CLOCKS * CLOCK_PERIOD
-                             and landing_low >= LANDING_LOW and landing_after <= LANDING_HIGH
+                             and LANDING_LOW <= landing <= LANDING_HIGH and low_level >= LANDING_LOW
                              and abs(final / UPHOP_TARGET - 1) <= UPHOP_TOLERANCE)
 
     # flag taps against their ratios at each strobe
@@ -81,7 +85,7 @@ def figures(data):
     ratios = {tap: mean(time, data[f"v(xdut.xcore.{tap})"], before - QUIET, before)
               / mean(time, vddint, before - QUIET, before) for tap in ("tap_low", "tap_high")}
     errors = []
-    for strobe in rising("v(xdut.xcore.strobe)"):
+    for strobe in strobes:
         errors.append(max(abs(value_at(time, data[f"v(xdut.xcore.{tap})"], strobe)
                               - ratio * value_at(time, vddint, strobe)) for tap, ratio in ratios.items()) * 1e3)
     if not errors:

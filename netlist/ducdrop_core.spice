@@ -16,7 +16,9 @@ xhop vdd vss selecthigh search_select search_own above code_in3 code_in2 code_in
 + level arm drive strobe preset code3 code2 code1 code0 hop_ctrl
 
 * threshold path
-xstring vddint vss thr code3 code2 code1 code0 arm thr_string
+* The string stays biased at both levels. Cutting its 58 to 77 uA at each hop is a
+* load step that the 0.1 mA loop turns into a 50 mV surge above the landing.
+xstring vddint vss thr code3 code2 code1 code0 vdd thr_string
 xcomp vdd vss thr vref arm ithr above thr_comp
 
 * dropper

@@ -81,7 +81,8 @@ def test_system_known_answer(tmp_path):
     assert result["code"] == 5
     assert result["undershoot_mv"] == pytest.approx(7.0, abs=0.3)
     assert result["undershoot_untrimmed_mv"] == pytest.approx(40.0, abs=0.3)
-    assert result["landing_lowest_v"] == pytest.approx(0.893, abs=1e-4)
+    assert result["landing_v"] == pytest.approx(0.893, abs=1e-4)
+    assert result["lowest_v"] == pytest.approx(0.893, abs=1e-4)
     # 1.2 V to 0.915 V of a 4 ns ramp to 0.893 V
     assert result["downhop_ns"] == pytest.approx(4.0 * 0.285 / 0.307, abs=0.05)
     assert result["done_clocks"] == pytest.approx(12.3, abs=0.01)
@@ -96,9 +97,26 @@ def test_system_picks_the_verification_hop_in_either_order(tmp_path):
 
 def test_system_function_fails_on_each_cause(tmp_path):
     assert figures(tmp_path, verify_landing=0.865)["function"] == 0
+    assert figures(tmp_path, verify_landing=0.925)["function"] == 0
+    assert figures(tmp_path, late_dip=0.860)["function"] == 0
     assert figures(tmp_path, done_at=21.0e-6 - 0.1e-6)["function"] == 0
     assert figures(tmp_path, done_at=None)["function"] == 0
     assert figures(tmp_path, final=1.17)["function"] == 0
+
+
+def test_surge_after_landing_counts_in_downhop_only(tmp_path):
+    result = figures(tmp_path, surge=0.925)
+    assert result["function"] == 1
+    assert result["landing_v"] == pytest.approx(0.893, abs=1e-4)
+    # back under 0.915 V 1 us after the surge peak at +200 ns
+    assert result["downhop_ns"] == pytest.approx(200 + 800 * 10 / 25, abs=2)
+
+
+def test_no_strobe_reads_the_landing_late(tmp_path):
+    # a hop that never strobed is judged 50 ns after the fall, when this one has recovered to 0.9 V
+    result = figures(tmp_path, verify_landing=0.925, last_strobe=False)
+    assert result["landing_v"] == pytest.approx(0.925 - 0.025 * 46 / 50, abs=1e-4)
+    assert figures(tmp_path, verify_landing=0.925)["landing_v"] == pytest.approx(0.925 - 0.025 * 6 / 50, abs=1e-4)
 
 
 def test_tap_error_takes_the_worse_tap_in_either_order(tmp_path):

@@ -25,21 +25,28 @@ def logic(edges, start_high=False):
     return points
 
 
-def hop(fall, landing, settled, depth_ns=4e-9):
-    """VDDINT corners of one down-hop from 1.2 V: a ramp to its lowest point, then recovery to settled."""
-    return [(fall, 1.2), (fall + depth_ns, landing), (fall + depth_ns + 50e-9, settled)]
+def hop(fall, landing, settled, depth_ns=4e-9, surge=None, late_dip=None):
+    """VDDINT corners of one down-hop from 1.2 V: a ramp to its lowest point, then recovery to settled.
+    A surge rises from the landing to its peak at +200 ns and returns at +1 us; a late dip falls at +500 ns."""
+    corners = [(fall, 1.2), (fall + depth_ns, landing), (fall + depth_ns + 50e-9, settled)]
+    if surge:
+        corners += [(fall + 200e-9, surge), (fall + 1000e-9, settled)]
+    if late_dip:
+        corners += [(fall + 500e-9, late_dip), (fall + 600e-9, settled)]
+    return corners
 
 
 def record(first_landing=0.860, trial_landings=(0.880, 0.895, 0.886, 0.893), verify_landing=0.893,
            done_at=18.5e-6, code=(0, 1, 0, 1), tap_offsets=(0.0, 0.0), strobe_tap_errors=((0.0, 0.0),),
-           final=1.2):
+           final=1.2, surge=None, late_dip=None, last_strobe=True):
     """Text of a wrdata file: reset-code hop at 3 us, SearchStart at 6.2 us, search hops, up-hop at 21 us."""
     start, uphop = 6.2e-6, 21e-6
     falls = [9.5e-6 + 2e-6 * index for index in range(len(trial_landings) + 1)]
     vddint = [(0.0, 1.2)] + hop(3e-6, first_landing, 0.9) + [(8.5e-6, 0.9), (8.5e-6 + 100e-9, 1.2)]
     for index, fall in enumerate(falls):
         landing = verify_landing if index == len(trial_landings) else trial_landings[index]
-        vddint += hop(fall, landing, 0.9)
+        last = index == len(trial_landings)
+        vddint += hop(fall, landing, 0.9, surge=surge if last else None, late_dip=late_dip if last else None)
         if index < len(trial_landings):
             vddint += [(fall + 1e-6, 0.9), (fall + 1e-6 + 100e-9, 1.2)]
     vddint += [(uphop, 0.9), (uphop + 150e-9, final)]
@@ -48,7 +55,7 @@ def record(first_landing=0.860, trial_landings=(0.880, 0.895, 0.886, 0.893), ver
     for index, fall in enumerate(falls):
         level_edges += [fall] if index == len(trial_landings) else [fall, fall + 1e-6]
     level_edges += [uphop]
-    strobes = [fall + 10e-9 for fall in falls]
+    strobes = [fall + 10e-9 for fall in falls[:None if last_strobe else -1]]
 
     signals = {
         "v(vddint)": vddint,
