@@ -3,25 +3,11 @@ select_pulses: SelectHigh pulses of 2 to 400 ns at the 0.9 V level
 * select_pulses.sp  short SelectHigh pulses against the dropper
 * ============================================================================
 
-.model search_cosim d_cosim simulation="$ROOT/build/rtl/search_cosim.so"
 .include netlist/ducdrop.spice
+.model search_cosim d_cosim simulation="$ROOT/build/rtl/search_cosim.so"
 
-* ----------------------------------------------------------------------------
-* Supplies, reference and load
-* ----------------------------------------------------------------------------
-
-vvin     vin_src    0        {vin}
-rvin     vin_src    vin      1
-vvdd     vdd_src    0        {vdd}
-rvdd     vdd_src    vdd      1
-vvref    vref_src   0        0.6
-rvref    vref_src   vref     2k
-xcload   vddint     0        cap_cmim  w=365u l=365u
-iload    vddint     0        0.1m
-
-* ----------------------------------------------------------------------------
-* Signals, 1 kOhm and 100 ps edges
-* ----------------------------------------------------------------------------
+.param iload=100u acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0
+.include benches/stimulus.spice
 
 * The 90 ns pulse falls before the 100 ns armed time, so its hop must come late, once the
 * timer has run out. The 2 ns pulse must not fire at all.
@@ -32,42 +18,7 @@ vsel     sel_src    0        pwl(0 {vdd}  200n {vdd}  200.1n 0
 +                                2800n 0    2800.1n {vdd} 2900n {vdd} 2900.1n 0
 +                                3500n 0    3500.1n {vdd} 3900n {vdd} 3900.1n 0)
 rsel     sel_src    selecthigh  1k
-vclk     clk_src    0        pulse(0 {vdd} 500n 100p 100p 499.9n 1u)
-rclk     clk_src    clk      1k
-vrstn    rstn_src   0        pwl(0 0 100n 0 100.1n {vdd})
-rrstn    rstn_src   resetn   1k
-vstart   start_src  0        0
-rstart   start_src  searchstart  1k
-
-* output trim 10000, fused dropper code 1000
-vtrim4   trim4_src  0        {vdd}
-rtrim4   trim4_src  trim4    1k
-vtrim3   trim3_src  0        0
-rtrim3   trim3_src  trim3    1k
-vtrim2   trim2_src  0        0
-rtrim2   trim2_src  trim2    1k
-vtrim1   trim1_src  0        0
-rtrim1   trim1_src  trim1    1k
-vtrim0   trim0_src  0        0
-rtrim0   trim0_src  trim0    1k
-vfuse3   fuse3_src  0        {vdd}
-rfuse3   fuse3_src  fuse3    1k
-vfuse2   fuse2_src  0        0
-rfuse2   fuse2_src  fuse2    1k
-vfuse1   fuse1_src  0        0
-rfuse1   fuse1_src  fuse1    1k
-vfuse0   fuse0_src  0        0
-rfuse0   fuse0_src  fuse0    1k
-
-* ----------------------------------------------------------------------------
-* Macro
-* ----------------------------------------------------------------------------
-
-xdut vin vdd 0 vddint vref clk resetn selecthigh trim4 trim3 trim2 trim1 trim0
-+ searchstart fuse3 fuse2 fuse1 fuse0 dropcode3 dropcode2 dropcode1 dropcode0 done ducdrop
-
-.option method=gear reltol=1e-4
-.tran 1n 4400n
+rstart   0          searchstart 1k
 
 * ----------------------------------------------------------------------------
 * Figures
@@ -75,9 +26,9 @@ xdut vin vdd 0 vddint vref clk resetn selecthigh trim4 trim3 trim2 trim1 trim0
 
 .control
 save v(vddint) v(sel_src) v(xdut.xcore.dgate)
-run
+tran 1n 4400n
 
-meas tran lowest_v min v(vddint)
+meas tran lowest min v(vddint)
 
 * The 90 ns pulse is the fourth falling edge of the select.
 meas tran fall90 when v(sel_src)=0.6 fall=4
@@ -115,12 +66,12 @@ end
 
 * Six falling edges are expected. Any other number means the stimulus or the probe is
 * wrong, so the figure is left out and the row fails.
-echo "lowest_v = $&lowest_v"
+echo "lowest_v = $&lowest"
 echo "late_ns = $&late_ns"
 if windows eq 6
   echo "activations = $&most"
 else
-  echo "select_pulses: found $&windows falling edges instead of 6, activations not printed"
+  echo "Error: select_pulses found $&windows falling edges instead of 6"
 end
 .endc
 
