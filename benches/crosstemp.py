@@ -13,6 +13,7 @@ from measure import MeasureError, lowest, mean, read_table, value_at, word  # no
 SEARCH_TEMP = 27
 HOP_TEMPS = {"cold": -20, "hot": 85}
 HOP_AT = 3e-6
+LANDING = 20e-9
 QUIET = 200e-9
 ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small",
                         re.I | re.M)
@@ -98,6 +99,11 @@ def hop_undershoot_mv(data):
     return max(0.0, settled - lowest(time, vddint, HOP_AT, time[-1])) * 1e3
 
 
+def hop_landing_v(data):
+    """Lowest VDDINT while the dropper can still be running; a high value means the hop landed high."""
+    return lowest(data["time"], data["v(vddint)"], HOP_AT, HOP_AT + LANDING)
+
+
 def simulate(folder, name, text):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
@@ -128,8 +134,9 @@ def main():
             text = deck(f"hop at {temp} C", at_temperature(header, temp), netlist, root, fuse_params(code),
                         HOP.format(name=name))
             simulate(folder, name, text)
-            undershoot = hop_undershoot_mv(read_table(os.path.join(folder, f"{name}.dat"), ["v(vddint)"]))
-            print(f"undershoot_{name}_mv = {undershoot:.3f}")
+            data = read_table(os.path.join(folder, f"{name}.dat"), ["v(vddint)"])
+            print(f"landing_{name}_v = {hop_landing_v(data):.5f}")
+            print(f"undershoot_{name}_mv = {hop_undershoot_mv(data):.3f}")
     except (MeasureError, KeyError, OSError) as error:
         print(f"crosstemp: {error}", file=sys.stderr)
         return 1

@@ -56,6 +56,8 @@ def test_hop_undershoot_known_answer():
     assert crosstemp.hop_undershoot_mv({"time": time, "v(vddint)": vddint}) == pytest.approx(28.0, abs=0.1)
     high = [1.2, 1.2, 0.905, 0.905, 0.905]
     assert crosstemp.hop_undershoot_mv({"time": time, "v(vddint)": high}) == 0.0
+    assert crosstemp.hop_landing_v({"time": time, "v(vddint)": vddint}) == pytest.approx(0.872, abs=1e-4)
+    assert crosstemp.hop_landing_v({"time": time, "v(vddint)": high}) == pytest.approx(0.905, abs=1e-4)
 
 
 def test_missing_environment_fails(monkeypatch, capsys):
