@@ -9,10 +9,10 @@ ducdrop start-up bench: VDD first, VIN first, VDD dropout, 2 mA
 * The co-simulated logic keeps its state from one transient to the next, so the
 * three sequences run in one transient with both supplies off between them.
 * VDD first: VDD 0 to 5 us, VIN 5 to 10 us. Power down at 30 us.
-* VIN first: VIN 35 to 40 us, VDD 60 to 65 us. VDD dropout from 85 to 95 us.
+* VIN first: VIN 35 to 40 us, VDD 60 to 65 us. VDD dropout, 1 us edges, from 85 to 96 us.
 vvin  vin_s 0 pwl(0 0 5u 0 10u {vin} 30u {vin} 31u 0 35u 0 40u {vin})
 rvin  vin_s vin 1
-vvdd  vdd_s 0 pwl(0 0 5u {vdd} 30u {vdd} 31u 0 60u 0 65u {vdd} 85u {vdd} 85.5u 0 95u 0 95.5u {vdd})
+vvdd  vdd_s 0 pwl(0 0 5u {vdd} 30u {vdd} 31u 0 60u 0 65u {vdd} 85u {vdd} 86u 0 95u 0 96u {vdd})
 rvdd  vdd_s vdd 1
 vvref vref_s 0 0.6
 rvref vref_s vref 2k
