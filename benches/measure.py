@@ -3,6 +3,8 @@
 # ============================================================================
 
 import math
+import os
+import sys
 
 
 class MeasureError(Exception):
@@ -45,6 +47,21 @@ def read_table(path, columns):
     if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: time runs backwards")
     return {"time": time, **{name: table[name.lower()] for name in columns}}
+
+
+def post(argv, script, default_file, columns, figures):
+    """Figures of a bench's wrdata file, printed as name = value; 1 when the file cannot be judged."""
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    path = argv[1] if len(argv) > 1 else os.path.join(folder, default_file)
+    try:
+        result = figures(read_table(path, columns))
+    except MeasureError as error:
+        print(f"{script}: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        for item in value if isinstance(value, list) else [value]:
+            print(f"{name} = {item:.6g}" if isinstance(item, float) else f"{name} = {item}")
+    return 0
 
 
 # ----------------------------------------------------------------------------

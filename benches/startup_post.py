@@ -6,7 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, highest, read_table, settle_time  # noqa: E402
+from measure import MeasureError, highest, post, settle_time  # noqa: E402
 
 FOLLOWER = "v(xdut.xcore.xldo.gate)", "v(xdut.xcore.xldo.amp)", "v(xdut.xcore.xldo.xbuffer.drain)"
 COLUMNS = ["v(vddint)", "v(vin)", "v(vdd)", *FOLLOWER]
@@ -54,15 +54,7 @@ def figures(data):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "startup.dat")
-    try:
-        result = figures(read_table(path, COLUMNS))
-    except MeasureError as error:
-        print(f"startup_post: {error}", file=sys.stderr)
-        return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return post(argv, "startup_post", "startup.dat", COLUMNS, figures)
 
 
 if __name__ == "__main__":

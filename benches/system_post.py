@@ -6,8 +6,8 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import (MeasureError, crossings, highest, lowest, mean, read_table, settle_time,  # noqa: E402
-                     undershoot_mv, value_at, word)
+from measure import (MeasureError, crossings, highest, lowest, mean, post, settle_time, undershoot_mv,  # noqa: E402
+                     value_at, word)
 
 COLUMNS = ["v(vddint)", "v(selecthigh)", "v(searchstart)", "v(done)", "v(dropcode3)", "v(dropcode2)",
            "v(dropcode1)", "v(dropcode0)", "v(xdut.xcore.level)", "v(xdut.xcore.strobe)",
@@ -90,23 +90,12 @@ def figures(data):
                               - ratio * value_at(time, vddint, strobe)) for tap, ratio in ratios.items()) * 1e3)
     if not errors:
         raise MeasureError("no strobe during the run")
-    result["tap_errors_mv"] = errors
+    result["tap_error_mv"] = errors
     return result
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.path.join(os.environ.get("SIGNOFF_DIR", "."), "system.dat")
-    try:
-        result = figures(read_table(path, COLUMNS))
-    except MeasureError as error:
-        print(f"system_post: {error}", file=sys.stderr)
-        return 1
-
-    for error in result.pop("tap_errors_mv"):
-        print(f"tap_error_mv = {error:.3f}")
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    return 0
+    return post(argv, "system_post", "system.dat", COLUMNS, figures)
 
 
 if __name__ == "__main__":

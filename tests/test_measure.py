@@ -122,9 +122,9 @@ def test_no_strobe_reads_the_landing_late(tmp_path):
 def test_tap_error_takes_the_worse_tap_in_either_order(tmp_path):
     low_worse = figures(tmp_path, strobe_tap_errors=((0.004, 0.001),))
     high_worse = figures(tmp_path, strobe_tap_errors=((0.001, -0.004),))
-    assert max(low_worse["tap_errors_mv"]) == pytest.approx(4.0, abs=0.05)
-    assert max(high_worse["tap_errors_mv"]) == pytest.approx(4.0, abs=0.05)
-    assert len(low_worse["tap_errors_mv"]) == 5
+    assert max(low_worse["tap_error_mv"]) == pytest.approx(4.0, abs=0.05)
+    assert max(high_worse["tap_error_mv"]) == pytest.approx(4.0, abs=0.05)
+    assert len(low_worse["tap_error_mv"]) == 5
 
 
 # ----------------------------------------------------------------------------
