@@ -81,3 +81,111 @@ exists in this repository and *to come* where it belongs to later work.
      - Loses margin; CI near its limit on 2 cores.
      - Transients from an operating point with breakpoints at the hop edges, system at most 3 CPU-minutes.
      - The typical system run timed in section 3 (run).
+
+2. Changes made while building the first cut
+============================================
+
+Building the blocks showed faults in the plan itself. Each change below was made to the architecture and is
+covered by the run named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - A ratioed MIM on every divider segment needs about 100 times the top segment's capacitance on the segments
+       between the flag taps, which lie 1.1 % and 1.6 % of the string apart.
+     - Blocks R3 at a sane area.
+     - A capacitive divider at each tap that matters (up to VDDINT, down to ground), its lower half trimmed by
+       five binary capacitors switched at ground by the Trim bits, so the capacitive ratio follows the resistive
+       one at every code.
+     - system prints tap_error_mv at each strobe, 0.25 to 0.46 mV at typical (run).
+   * - D2
+     - Switching the divider's ground point at a hop leaves a 0.2 V error on the taps that decays over hundreds
+       of nanoseconds.
+     - Blocks R3 and the undershoot rows.
+     - The string stays fixed; two hv NMOS switches, driven from VIN through a level shifter, select the 1.2 V
+       or 0.9 V tap in front of the OTA.
+     - system and loop (run).
+   * - D3
+     - Trim at the ground end moves the 1.2 V level twice as far as the 0.9 V level for each step. At the top
+       end, an hv PMOS switch gated from VIN measures 1.44 kOhm at slow_cold against a 700 Ohm step, and an lv
+       switch gated from VIN would see 1.98 V on its oxide.
+     - Loses trim accuracy.
+     - Trim at the top end with lv PMOS switches driven from VDDINT through lv level shifters, which keeps every
+       oxide at or below 1.32 V. This departs from R4, which asks for VIN gate drive.
+     - accuracy at every corner (run).
+   * - D4
+     - A threshold string tapped at 16 points needs a MIM on each 8 mV segment about 40 times the top one, about
+       50 pF in all.
+     - Blocks the 50 ps tracking of the threshold node.
+     - A base leg and four legs binary weighted in conductance, each unit resistor with its own MIM of the same
+       RC; each code bit switches its leg at ground (R4 holds).
+     - system at every corner (run).
+   * - D5
+     - The threshold string drew 77 uA only while armed. At typical and 0.1 mA, cutting it at the hop is a load
+       step that the 0.55 MHz light-load loop turned into a surge from a 0.903 V landing to 0.954 V, 1.4 us long.
+     - Blocks downhop and function.
+     - The string stays biased at both levels (58 uA at 0.9 V); the quiescent current rises from 65 uA to
+       123 uA, still inside the 180 uA limit. The comparator is still biased only while armed.
+     - system and iq at typical (run). The remaining surge after a hop that follows an up-hop by one clock is
+       listed in signoff/pending under downhop.
+   * - D6
+     - StrongARM kickback through the 2 kOhm VREF source moved VREF between 0.38 V and 1.04 V at the strobe and
+       gave a wrong high flag.
+     - Blocks R8.
+     - Each StrongARM and the threshold comparator take their own RC-filtered copy of VREF (no DC current).
+     - system at every corner (run).
+   * - D7
+     - With the 100 ns armed timer made of an RC, its spread put it at 87 ns at fast_hot.
+     - Breaks R7 at fast_hot.
+     - Timer at 129 ns at typical (104 ns at fast_hot); a select rising again also resets the dropper latch.
+     - select_pulses at every corner (run).
+
+3. CPU time
+===========
+
+CPU_TIME_SECTION
+
+4. Second review of the plan
+============================
+
+A second reading of the plan and the specification found three more cases. The table gives each, with its
+outcome in this first cut.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The code fused in production could not be applied after a power cycle, since reset set DropCode to 1000
+       and DropCode is only an output. A fused 1101 then hops 40 mV low, 42 to 50 mV of undershoot.
+     - Loses the trim in the field.
+     - FuseCode[3:0] sets DropCode and the threshold string from reset until a search starts.
+     - system hops first at FuseCode 1000; crosstemp applies the code searched at 27 C through FuseCode at
+       -20 C and 85 C (run).
+   * - S2
+     - With VIN at 1.98 V and VDD absent, the lv follower's source is held at VIN while the OTA pulls its gate
+       low: about 1.8 V on its oxide and more than 1.4 V VSD.
+     - Damages the follower.
+     - During the hold the follower gate is held one hv diode below VIN, its drain is taken to VIN and its drain
+       return is opened. The steady hold now gives 0.37 V VSG and 0.61 V VSD at fast_hot.
+     - startup prints follower_oxide_v and follower_vsd_v, gated by rows of the project's own (run). The
+       release transient still exceeds both limits and is listed in signoff/pending.
+   * - S3
+     - A down-hop requested less than 100 ns after an up-hop was dropped, leaving VDDINT high for about 630 ns.
+     - Breaks the down-hop.
+     - hop_ctrl remembers an early falling edge, keeps the comparator armed, and fires once the timer has run out
+       if VDDINT is then above the threshold.
+     - select_pulses adds a 90 ns pulse and a row of the project's own on its fall-to-0.915 V time, at most
+       100 ns (run).
