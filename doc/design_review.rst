@@ -5,9 +5,9 @@ ducdrop design review
 1. Plan review
 ==============
 
-The plan was reviewed before any circuit existed, by reading and hand calculation against the specification
-and the plan alone. Each finding below was fixed in the plan before design started, and no limit of the
-specification was eased. The last column names the run that covers the finding, marked *run* where that run
+Findings R1 to R10 come from the design review of the plan, made by reading and hand calculation against the
+specification and the plan alone before any circuit existed. Each was fixed in the plan before design started,
+and no limit of the specification was eased. The last column names the run that covers the finding, marked *run* where that run
 exists in this repository and *to come* where it belongs to later work.
 
 .. list-table::
