@@ -12,6 +12,23 @@ xmdrn  drain good  ret   vss   sg13_hv_nmos w=10u  l=0.45u ng=2 $ drain switch, 
 xmret  ret   ret   vss   vss   sg13_lv_nmos w=10u  l=0.5u ng=2  $ drain return near 0.3 V
 
 * ----------------------------------------------------------------------------
+* Release clamp
+* ----------------------------------------------------------------------------
+* When the pass is off with its gate near VIN, just after a hold is released
+* and while VIN ramps, the return alone would leave up to 1.6 V across the
+* follower. The clamp then holds the drain within one VGS of the follower gate.
+* xmdet turns it off as soon as the pass carries current, because at fast_hot
+* it would otherwise draw about 40 uA in normal operation. Its gate is switched
+* rather than tied to the OTA output, which keeps the VIN rejection.
+xmclp  vin        clamp_gate drain vss sg13_hv_nmos w=16u  l=0.45u ng=4 $ outruns xmret at release
+xmcsw  clamp_gate quiet      in    vin sg13_hv_pmos w=1u   l=0.45u ng=1 $ switch only
+xmcoff clamp_gate quiet      vss   vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ holds the clamp off
+
+* pass current sense
+xmdet  quiet      out        vin   vin sg13_hv_pmos w=20u  l=0.4u  ng=2 $ pass density, outruns xmdpd at 0.1 mA fast_hot
+xmdpd  quiet      vin        vss   vss sg13_hv_nmos w=0.3u l=20u  ng=1 $ weak pull-down, about 1 uA
+
+* ----------------------------------------------------------------------------
 * Hold while VDD is absent
 * ----------------------------------------------------------------------------
 * The pass gate sits at VIN during the hold. The follower drain is taken to

@@ -109,6 +109,17 @@ xmselh fb12   select  fb     vss sg13_hv_nmos w=2u l=0.45u ng=1 $ drives only th
 xmsell fb09   selectb fb     vss sg13_hv_nmos w=2u l=0.45u ng=1 $ drives only the OTA gate
 
 * ----------------------------------------------------------------------------
+* Level bleed
+* ----------------------------------------------------------------------------
+* At the 0.9 V level the pass device gives more current for the same gate and
+* the threshold string draws less, so at 0.1 mA VDDINT would sit 15 to 25 mV
+* high for a microsecond after each down-hop while the OTA integrator moves.
+* The bleed draws about 30 uA at the 0.9 V level only, which keeps the pass
+* gate where it was at 1.2 V.
+xrbleed vddint bleed  vss    rppd w=1u l=116u                       $ 30 kOhm, 30 uA at 0.9 V
+xmbleed bleed  selectb vss   vss  sg13_hv_nmos w=4u l=0.45u ng=1    $ switch at ground, gate from VIN
+
+* ----------------------------------------------------------------------------
 * Level shifters
 * ----------------------------------------------------------------------------
 * minimum inverters, NMOS pull-downs that outrun the PMOS pull-ups at VDD 1.08 V

@@ -32,8 +32,10 @@ xmqb   out   pcas  topb  vin   sg13_hv_pmos w=16u  l=1u   ng=2  $ quarter densit
 * ----------------------------------------------------------------------------
 * Compensation
 * ----------------------------------------------------------------------------
+* Rc Cc is 480 ns, so most of the wind-up from an up-hop has decayed by the
+* down-hop one search clock later.
 * Cc returns to VIN so that the pass gate follows VIN ripple, and the pass
 * stays off while VIN ramps.
 xrc    out   comp  vss         rppd         w=1u   l=93.14u     $ 24 kOhm
-xcc    comp  vin               cap_cmim     w=141.4u l=141.4u   $ 30 pF, lag zero at 220 kHz
+xcc    comp  vin               cap_cmim     w=115.5u l=115.5u   $ 20 pF, lag zero at 330 kHz
 .ends ldo_ota
