@@ -133,8 +133,23 @@ covered by the run named.
      - Blocks downhop and function.
      - The string stays biased at both levels (58 uA at 0.9 V); the quiescent current rises from 65 uA to
        123 uA, still inside the 180 uA limit. The comparator is still biased only while armed.
-     - system and iq at typical (run). The remaining surge after a hop that follows an up-hop by one clock is
-       listed in signoff/pending under downhop.
+     - system and iq at typical (run).
+   * - D8
+     - With the string biased, a down-hop one search clock after an up-hop still rose from a 0.898 V landing to
+       0.923 V and stayed out of the 15 mV band for 773 ns at typical, 0.1 mA. The compensation node sits 8 mV
+       higher at the 0.9 V level and is wound up by the up-hop, and Rc Cc of 720 ns is too slow to return.
+     - Blocks downhop.
+     - A 30 uA bleed from VDDINT, switched at ground from VIN, at the 0.9 V level only, which keeps the pass gate
+       where it was at 1.2 V; Cc cut from 30 pF to 20 pF (Rc Cc 480 ns). The divider's budget grows from 6 uA
+       to about 36 uA at the 0.9 V level, and the quiescent current from 123 uA to 154 uA at typical.
+     - system, loop and iq at every corner (run).
+   * - D9
+     - At the supply_good release, and while VIN ramps, the pass gate sits near VIN and the drain return holds
+       the follower drain near 0.3 V: 1.50 V VSD and 1.37 V from gate to drain at typical, over R1's limits.
+     - Overstresses the follower.
+     - An hv NMOS clamp from VIN holds the follower drain within one VGS of its gate, enabled only while a
+       sense device sees the pass carrying almost no current, so it costs about 1 uA in operation.
+     - startup at every corner, follower_oxide_v and follower_vsd_v (run).
    * - D6
      - StrongARM kickback through the 2 kOhm VREF source moved VREF between 0.38 V and 1.04 V at the strobe and
        gave a wrong high flag.
@@ -180,8 +195,8 @@ outcome in this first cut.
      - Damages the follower.
      - During the hold the follower gate is held one hv diode below VIN, its drain is taken to VIN and its drain
        return is opened. The steady hold now gives 0.37 V VSG and 0.61 V VSD at fast_hot.
-     - startup prints follower_oxide_v and follower_vsd_v, gated by rows of the project's own (run). The
-       release transient still exceeds both limits and is listed in signoff/pending.
+     - startup prints follower_oxide_v and follower_vsd_v, gated by rows of the project's own (run); the
+       release transient that still exceeded both is fixed by D9.
    * - S3
      - A down-hop requested less than 100 ns after an up-hop was dropped, leaving VDDINT high for about 630 ns.
      - Breaks the down-hop.
