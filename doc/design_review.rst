@@ -25,7 +25,7 @@ exists in this repository and *to come* where it belongs to later work.
      - Blocks the up-hop, accuracy, start-up and phase margin at 2 mA.
      - lv PMOS follower, L about 1 um, n-well on its source, drain returned through a diode-connected lv NMOS;
        gate floor about 0.7 V.
-     - uphop prints pass_gate_min_v (run at typical); slow_cold closing to come.
+     - uphop prints pass_gate_min_v at every corner (run).
    * - R2
      - At typical, 0.9 V level, 2 mA the loop crosses at 30 to 130 MHz, above the divider tap pole and the
        pass-gate pole; about 10 degrees of margin.
@@ -39,20 +39,21 @@ exists in this repository and *to come* where it belongs to later work.
      - Blocks undershoot, downhop and function.
      - Compensated divider so that each flag tap is within 1 mV of its ratio at the strobe; OTA offset added to
        the undershoot budget (24.4 mV).
-     - system prints tap_error_mv at each strobe (run at typical); the planted fault without the ladder to come.
+     - system prints tap_error_mv at each strobe at every corner (run); the planted fault that removes the
+       ladder is to come.
    * - R4
      - At slow_cold a switch passing 0.6 V with 1.08 V of gate drive is off or slow, delaying the threshold node
        by up to 30 ns.
      - Blocks function, undershoot and phase_margin at slow_cold.
      - The threshold code grounds one point of the string's lower end; divider switches sit at ground or take
        gate drive from VIN through level shifters.
-     - system at slow_cold (run, figure in signoff/pending until the corners close).
+     - system at slow_cold (run).
    * - R5
      - A two-flop synchroniser on the flags makes each trial decide on the previous hop; code 0101 returns 0011.
      - Blocks downhop and undershoot.
      - No synchroniser on the flags, which one flop captures as timed inputs; flags preset to tripped at each
        select fall; select held high one clock before the first trial.
-     - system at typical (run); search_rtl with the flag delayed as in the transistors to come.
+     - system at every corner (run); search_rtl with the flag delayed as in the transistors is to come.
    * - R6
      - VIN up before VDD leaves the loop open and VDDINT follows VIN to about 1.95 V.
      - Damages the load.
@@ -65,17 +66,17 @@ exists in this repository and *to come* where it belongs to later work.
      - Damages the load.
      - Reset-dominant latch, dropper gate is latch AND comparator "above", comparator "below" while unbiased,
        100 ns armed before a fall is accepted, 8 ns timeout.
-     - select_pulses, lowest_v held to 0.870 V (run).
+     - select_pulses at every corner, lowest_v held to 0.870 V (run).
    * - R8
      - Every trial tripping or a stuck comparator still gives Done with a bad code.
      - Loses margin; failing parts pass production.
      - High-flag StrongARM at 0.915 V, a verification hop at the found code, Done only if it tripped neither flag.
-     - system at typical (run); search_rtl all-trip, none-trip and stuck cases to come.
+     - system at every corner (run); search_rtl all-trip, none-trip and stuck cases are to come.
    * - R9
      - A pass device sized for exactly 2 mA gains only 13 uA at 1.185 V, too little for the up-hop at slow_cold.
      - Blocks uphop at slow_cold.
      - ldo_pass sized for 2.45 mA at 1.185 V, VIN 1.62 V, slow_cold, gate at the buffer's lowest output.
-     - uphop at slow_cold (run, figure in signoff/pending until the corners close).
+     - uphop at slow_cold (run).
    * - R10
      - 13 system runs at 4 CPU-minutes and a 50 ps maximum step overrun the CI budget.
      - Loses margin; CI near its limit on 2 cores.
@@ -104,7 +105,8 @@ covered by the run named.
      - A capacitive divider at each tap that matters (up to VDDINT, down to ground), its lower half trimmed by
        five binary capacitors switched at ground by the Trim bits, so the capacitive ratio follows the resistive
        one at every code.
-     - system prints tap_error_mv at each strobe, 0.25 to 0.46 mV at typical (run).
+     - system prints tap_error_mv at each strobe: at most 0.37 mV at typical, 0.27 mV at slow_cold and
+       0.88 mV at fast_hot in the run of results/signoff_first_cut.md (run).
    * - D2
      - Switching the divider's ground point at a hop leaves a 0.2 V error on the taps that decays over hundreds
        of nanoseconds.
@@ -142,7 +144,7 @@ covered by the run named.
      - A 30 uA bleed from VDDINT, switched at ground from VIN, at the 0.9 V level only, which keeps the pass gate
        where it was at 1.2 V; Cc cut from 30 pF to 20 pF (Rc Cc 480 ns). The divider's budget grows from 6 uA
        to about 36 uA at the 0.9 V level, and the quiescent current from 123 uA to 154 uA at typical.
-     - system, loop and iq at every corner (run).
+     - system and loop at every corner, iq at typical (run).
    * - D9
      - At the supply_good release, and while VIN ramps, the pass gate sits near VIN and the drain return holds
        the follower drain near 0.3 V: 1.50 V VSD and 1.37 V from gate to drain at typical, over R1's limits.
@@ -165,7 +167,31 @@ covered by the run named.
 3. CPU time
 ===========
 
-CPU_TIME_SECTION
+R10 asks for the typical system run to be timed and the CI budget redone from it. The run below was timed
+with ``/usr/bin/time signoff sim signoff/ducdrop.toml system --corner typical --samples 0`` on 2026-12-21, with
+the circuits of commit a54d379, and the whole sign-off run with ``time signoff run signoff/ducdrop.toml`` on the
+same circuits.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Item
+     - Plan
+     - Measured
+   * - One system run at typical (22.5 us, six down-hops, one ngspice thread)
+     - at most 3 CPU-minutes
+     - 1.44 CPU-minutes
+   * - System runs in sign-off (3 corners and 10 mismatch samples)
+     - about 40 CPU-minutes
+     - about 19 CPU-minutes
+   * - Whole ``signoff run``, every bench, corner, sample and the planted fault
+     - at most 110 CPU-minutes
+     - 31.2 CPU-minutes, 5.7 minutes on 8 cores
+
+On 2 cores the whole run is expected to take about 16 minutes. The transients start from an operating point and
+use no small maximum step: the system run steps at most 10 ns and takes its breakpoints from the clock and select
+edges.
 
 4. Second review of the plan
 ============================

@@ -55,13 +55,39 @@ The pins are listed below.
 ## 3. Results
 
 The figures below come from one run of `signoff run signoff/ducdrop.toml` on the schematic (no layout), which
-is recorded in full in results/signoff_first_cut.md with the date and commit it ran on. Each is the worst over
+is recorded in full, with the date and the commit it ran on, in results/signoff_first_cut.md. Each is the worst over
 the corners named. A row marked *stretch* gates nothing.
 
-RESULTS_TABLE
+| Row | Limit | typical | slow_cold | fast_hot | Status |
+|---|---|---|---|---|---|
+| function (hop, search, landing, up-hop) | 1 | 1 | 1 | 1 | met |
+| down-hop to within 15 mV of 0.9 V, 0.1 mA | at most 20 ns | 3.30 ns | 6.02 ns | 2.12 ns | met |
+| down-hop at typical (stretch) | at most 8 ns | 3.30 ns | | | met |
+| undershoot after the search, 0.1 mA | at most 30 mV | 2.6 mV | 7.9 mV | 0.4 mV | met |
+| undershoot after the search, 10 mismatch samples | at most 30 mV | 1.7 to 17.8 mV | | | met |
+| undershoot at the fused reset code 1000 (printed) | none | 1.3 mV | 4.2 mV | 3.1 mV | printed |
+| undershoot with the 27 C code at -20 C / 85 C (stretch) | at most 30 mV | 6.1 / 2.1 mV | | | met |
+| up-hop 0.9 V to 1.185 V, 2 mA | at most 300 ns | 49.8 ns | 61.8 ns | 48.2 ns | met |
+| VDDINT error after output trim, both levels, 0.1 and 2 mA | at most 1.5 % | 0.09 % | 0.19 % | 0.05 % | met |
+| the same, 10 mismatch samples | at most 1.5 % | 0.04 to 0.30 % | | | met |
+| loop phase margin, both levels, 0.1 and 2 mA | at least 50 deg | 59.9 deg | 61.5 deg | 55.1 deg | met |
+| start-up settling after the last supply ramp, 2 mA | at most 10 us | 3.6 us | 6.3 us | 2.7 us | met |
+| highest VDDINT over the three start-up sequences | at most 1.32 V | 1.205 V | 1.201 V | 1.212 V | met |
+| quiescent current, 0.9 V level, comparators off | at most 180 uA | 153.6 uA | | | met |
+| VIN rejection at 1 MHz, 2 mA (stretch) | at least 30 dB | 29.0 dB | 17.2 dB | 31.1 dB | missed |
+| lowest VDDINT under 2 to 400 ns SelectHigh pulses (own row) | at least 0.870 V | 0.894 V | 0.890 V | 0.893 V | met |
+| dropper activations after one falling edge (own row) | at most 1 | 1 | 1 | 1 | met |
+| 90 ns SelectHigh pulse, fall to below 0.915 V (own row) | at most 100 ns | 41.2 ns | 76.9 ns | 15.6 ns | met |
+| follower oxide over start-up (own row) | at most 1.3 V | 0.95 V | 1.10 V | 0.96 V | met |
+| follower VSD over start-up (own row) | at most 1.4 V | 1.26 V | 1.22 V | 1.28 V | met |
+| model agreement, logic bench, reset test, routing and slack | see signoff/ducdrop.limits.toml | | | | not built |
 
-The typical system run, a whole search with five hops in 22.5 us of simulated time, takes RESULTS_CPU
-CPU-minutes of one core (recorded in doc/design_review.rst, section 3).
+Every search, at every corner, found code 0111 and raised Done 12.3 clocks after SearchStart; the flag taps were
+within 0.37 mV (typical), 0.27 mV (slow_cold) and 0.88 mV (fast_hot) of their ratios at each strobe. The items
+not built yet, and every other open point, are listed in signoff/pending.
+
+The typical system run, 22.5 us of simulated time holding the reset-code hop, a search with five hops and the
+final up-hop, takes 1.4 CPU-minutes of one core (doc/design_review.rst, section 3).
 
 ## 4. Setting up and running
 
