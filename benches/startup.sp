@@ -29,23 +29,10 @@ rrst  rst_s resetn 1k
 vhigh high_s 0 {vdd}
 rsel  high_s selecthigh 1k
 rstart 0 searchstart 1k
-rt4   high_s trim4 1k
-rt3   0 trim3 1k
-rt2   0 trim2 1k
-rt1   0 trim1 1k
-rt0   0 trim0 1k
-rf3   high_s fuse3 1k
-rf2   0 fuse2 1k
-rf1   0 fuse1 1k
-rf0   0 fuse0 1k
-cd3   dropcode3 0 5f
-cd2   dropcode2 0 5f
-cd1   dropcode1 0 5f
-cd0   dropcode0 0 5f
-cdone done 0 5f
 
-xdut vin vdd 0 vddint vref clk resetn selecthigh trim4 trim3 trim2 trim1 trim0
-+ searchstart fuse3 fuse2 fuse1 fuse0 dropcode3 dropcode2 dropcode1 dropcode0 done ducdrop
+* trim 10000, fused code 1000
+.param tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0
+.include benches/pins.spice
 
 .control
 set wr_singlescale

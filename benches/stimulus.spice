@@ -12,8 +12,7 @@ rvdd  vdd_s  vdd 1
 vvref vref_s 0 0.6
 rvref vref_s vref 2k
 
-* load, with an ammeter between the pin and the load
-vout  vddint_pin vddint 0
+* load
 xcl   vddint 0 cap_cmim w=365.1u l=365.1u
 iload vddint 0 {iload}
 
@@ -23,32 +22,4 @@ rclk  clk_s clk 1k
 vrst  rst_s 0 pwl(0 0 0.3u 0 0.3001u {vdd})
 rrst  rst_s resetn 1k
 
-* trim word and fused code
-vt4   t4_s 0 {tr4*vdd}
-rt4   t4_s trim4 1k
-vt3   t3_s 0 {tr3*vdd}
-rt3   t3_s trim3 1k
-vt2   t2_s 0 {tr2*vdd}
-rt2   t2_s trim2 1k
-vt1   t1_s 0 {tr1*vdd}
-rt1   t1_s trim1 1k
-vt0   t0_s 0 {tr0*vdd}
-rt0   t0_s trim0 1k
-vf3   f3_s 0 {fu3*vdd}
-rf3   f3_s fuse3 1k
-vf2   f2_s 0 {fu2*vdd}
-rf2   f2_s fuse2 1k
-vf1   f1_s 0 {fu1*vdd}
-rf1   f1_s fuse1 1k
-vf0   f0_s 0 {fu0*vdd}
-rf0   f0_s fuse0 1k
-
-* output loads
-cd3   dropcode3 0 5f
-cd2   dropcode2 0 5f
-cd1   dropcode1 0 5f
-cd0   dropcode0 0 5f
-cdone done 0 5f
-
-xdut vin vdd 0 vddint_pin vref clk resetn selecthigh trim4 trim3 trim2 trim1 trim0
-+ searchstart fuse3 fuse2 fuse1 fuse0 dropcode3 dropcode2 dropcode1 dropcode0 done ducdrop
+.include benches/pins.spice

@@ -44,8 +44,8 @@ def record(first_landing=0.860, trial_landings=(0.880, 0.895, 0.886, 0.893), ver
     falls = [9.5e-6 + 2e-6 * index for index in range(len(trial_landings) + 1)]
     vddint = [(0.0, 1.2)] + hop(3e-6, first_landing, 0.9) + [(8.5e-6, 0.9), (8.5e-6 + 100e-9, 1.2)]
     for index, fall in enumerate(falls):
-        landing = verify_landing if index == len(trial_landings) else trial_landings[index]
         last = index == len(trial_landings)
+        landing = verify_landing if last else trial_landings[index]
         vddint += hop(fall, landing, 0.9, surge=surge if last else None, late_dip=late_dip if last else None)
         if index < len(trial_landings):
             vddint += [(fall + 1e-6, 0.9), (fall + 1e-6 + 100e-9, 1.2)]
