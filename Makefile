@@ -5,11 +5,21 @@
 BENCHES := system uphop accuracy loop startup iq psrr select_pulses crosstemp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all check test $(BENCHES)
+DRAWN   := dropper drop_driver thr_string thr_comp
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+.PHONY: all check test layout $(BENCHES)
 
 all: rtl
 
 include rtl/Makefile.inc
+
+# drawn blocks
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py
+	mkdir -p build/gds
+	$(KLAYOUT) -r $< -rd output=$@
 
 # one bench at typical
 $(BENCHES): all
