@@ -6,11 +6,12 @@ BENCHES := system uphop accuracy loop startup iq psrr select_pulses crosstemp
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 DRAWN   := dropper drop_driver thr_string thr_comp
+SCRIPTS := $(patsubst layout/%.py,%,$(wildcard $(DRAWN:%=layout/%.py)))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all check test layout $(BENCHES)
+.PHONY: all check test layout pictures $(BENCHES)
 
-all: rtl
+all: rtl $(SCRIPTS:%=build/gds/%.gds)
 
 include rtl/Makefile.inc
 
@@ -20,6 +21,12 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(KLAYOUT) -r $< -rd output=$@
+
+# pictures of the blocks whose script or GDS is at hand
+pictures: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).py build/gds/$(cell).gds),doc/layout_$(cell).png))
+
+doc/layout_%.png: build/gds/%.gds layout/picture.py
+	$(KLAYOUT) -r layout/picture.py -rd gds=$< -rd output=$@
 
 # one bench at typical
 $(BENCHES): all
