@@ -6,7 +6,7 @@ ducdrop system bench: reset-code hop, search, verification hop, up-hop
 .include netlist/ducdrop.spice
 .model search_cosim d_cosim simulation="$ROOT/build/rtl/search_cosim.so"
 
-.param iload=100u acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0
+.param iload=1m acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0
 .include benches/stimulus.spice
 
 * select and start
@@ -16,6 +16,35 @@ vstart start_s 0 pwl(0 0 6.2u 0 6.2001u {vdd})
 rstart start_s searchstart 1k
 
 .control
+* tester reading at 10000, 1 mA, 1.2 V
+op
+let reading = v(vddint)
+let steps = floor((1 - reading/1.2)/0.0028 + 0.5)
+let code = 16 + steps
+if code > 31
+  let code = 31
+end
+if code < 0
+  let code = 0
+end
+set code = $&code
+echo "reading_v = $&reading"
+echo "word = $code"
+
+* word to trim pins
+let rest = $code
+foreach bit 4 3 2 1 0
+  let weight = 2^$bit
+  let value = floor(rest/weight)
+  let rest = rest - value*weight
+  alterparam tr$bit = $&value
+end
+
+* During the operating point the co-simulated logic sees only its reset held low at
+* time zero, so the transient below starts it from the state of a fresh run.
+alterparam iload = 100u
+reset
+
 set wr_singlescale
 set wr_vecnames
 save v(vddint) v(selecthigh) v(searchstart) v(done) v(dropcode3) v(dropcode2) v(dropcode1) v(dropcode0)
