@@ -1,4 +1,4 @@
-ducdrop regulator loop gain, Tian probe at the OTA input
+ducdrop regulator loop gain, Tian probe at the OTA input, macro loads on VDDINT
 * ============================================================================
 * loop.sp  regulator loop gain at both levels and loads
 * ============================================================================
@@ -41,9 +41,31 @@ xdiv    vin vdd vss vddint level trim4 trim3 trim2 trim1 trim0 fb tap_low
 vprobe  fb  inp  dc 0 ac 1
 iprobe  vss fb   dc 0 ac 0
 
-* us_comp gate load while idle, estimate
-ctaplow  tap_low  vss 50f
-ctaphigh tap_high vss 50f
+* ----------------------------------------------------------------------------
+* Next stages at rest
+* ----------------------------------------------------------------------------
+* string biased at the reset code 1000, threshold comparator disarmed
+vcode3  code3_src vss  dc {vdd}
+rcode3  code3_src code3 1k
+rcode2  code2     vss  1k
+rcode1  code1     vss  1k
+rcode0  code0     vss  1k
+rarm    arm       vss  1k
+xstring vddint vss thr code3 code2 code1 code0 vdd thr_string
+xcomp   vdd vss thr vref arm ithr above thr_comp
+cabove  above     vss  5f
+
+* flag comparators between strobes
+rstrobe strobe    vss  1k
+rpreset preset    vss  1k
+xus     vdd vss tap_low tap_high vref strobe preset flag_low flag_high us_comp
+cflaglo flag_low  vss  5f
+cflaghi flag_high vss  5f
+
+* dropper held off
+rdrive  drive     vss  1k
+xdriver vdd vss drive dgate drop_driver
+xdrop   vddint dgate vss dropper
 
 * ----------------------------------------------------------------------------
 * Load
@@ -67,7 +89,7 @@ foreach level 1 0
   else
     alter vlevel dc = 0
   end
-  foreach load 2m 0.1m
+  foreach load 2m 1m 0.1m
     alter iload dc = $load
 
     * voltage injection, then current injection
@@ -102,7 +124,22 @@ foreach level 1 0
     end
     let pm = 180 + case_phase_deg
     let fc_mhz = case_crossover_hz/1e6
-    echo "level $level load $load: crossover $&fc_mhz MHz, margin $&pm deg"
+    if $level = 1
+      set case = high
+    else
+      set case = low
+    end
+    if $load = 2m
+      set case = {$case}_2ma
+    end
+    if $load = 1m
+      set case = {$case}_1ma
+    end
+    if $load = 0.1m
+      set case = {$case}_0p1ma
+    end
+    echo pm_{$case}_deg = $&pm
+    echo crossover_{$case}_mhz = $&fc_mhz
     if pm < $pm_worst
       set pm_worst = "$&pm"
     end
