@@ -38,9 +38,10 @@ rstart 0 searchstart 1k
 set wr_singlescale
 set wr_vecnames
 save v(vddint) v(vin) v(vdd) v(xdut.xcore.xldo.gate) v(xdut.xcore.xldo.amp) v(xdut.xcore.xldo.xbuffer.drain)
++ i(vvref)
 tran 50n 110u
 wrdata startup.dat v(vddint) v(vin) v(vdd) v(xdut.xcore.xldo.gate) v(xdut.xcore.xldo.amp)
-+ v(xdut.xcore.xldo.xbuffer.drain)
++ v(xdut.xcore.xldo.xbuffer.drain) i(vvref)
 .endc
 
 .end

@@ -21,8 +21,10 @@ xminn2 goodb good  vss   vss   sg13_hv_nmos w=0.5u l=2u   ng=1
 * ----------------------------------------------------------------------------
 * Reference soft start
 * ----------------------------------------------------------------------------
-* During the hold xmclr draws about 4 uA from VREF through rsoft.
-xrsoft vref  ref   vss         rppd         w=1u   l=544.6u     $ 140 kOhm
+* xmopen cuts rsoft from VREF while xmclr holds ref at ground, so VREF sees no DC path
+* during the hold. Its gate swings to VIN, which leaves at least 1 V of drive at 0.6 V.
+xmopen vref  good  soft  vss   sg13_hv_nmos w=2u   l=0.45u ng=1 $ at most 5.4 kOhm (slow_cold) in series with 140 kOhm
+xrsoft soft  ref   vss         rppd         w=1u   l=544.6u     $ 140 kOhm
 xcsoft ref   vss               cap_cmim     w=58u  l=58u        $ 5 pF, 0.7 us with rsoft
 xmclr  ref   goodb vss   vss   sg13_hv_nmos w=2u   l=0.45u ng=1 $ switch only
 .ends supply_good

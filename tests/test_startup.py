@@ -51,3 +51,42 @@ def test_supplies_that_never_come_up_fail():
 
 def test_missing_file_fails(tmp_path):
     assert startup_post.main(["startup_post.py", str(tmp_path / "absent.dat")]) == 1
+
+
+# ----------------------------------------------------------------------------
+# VREF current during the hold
+# ----------------------------------------------------------------------------
+
+def test_hold_current_known_answer_without_the_opening_spike():
+    result = startup_post.figures(startup_record.record(hold_current=-3e-9))
+    assert result["holds"] == 1
+    assert result["vref_hold_na"] == pytest.approx(3.0, abs=0.01)
+
+
+def test_hold_current_takes_the_larger_hold_in_either_order():
+    dropout_larger = startup_post.figures(startup_record.record(hold_current=-2e-9, dropout_current=-5e-9))
+    hold_larger = startup_post.figures(startup_record.record(hold_current=-5e-9, dropout_current=-2e-9))
+    assert dropout_larger["holds"] == 2
+    assert dropout_larger["vref_hold_na"] == pytest.approx(5.0, abs=0.01)
+    assert hold_larger["vref_hold_na"] == pytest.approx(5.0, abs=0.01)
+
+
+def test_hold_current_of_either_sign_counts():
+    assert startup_post.figures(startup_record.record(hold_current=4e-9))["vref_hold_na"] == pytest.approx(4.0)
+
+
+def test_no_hold_fails():
+    data = startup_record.record()
+    data["v(vin)"] = list(data["v(vdd)"])
+    with pytest.raises(MeasureError):
+        startup_post.figures(data)
+
+
+def test_missing_current_column_fails(tmp_path):
+    data = startup_record.record()
+    names = [name for name in data if name != "i(vvref)"]
+    path = tmp_path / "startup.dat"
+    rows = [" ".join(names)] + [" ".join(f"{data[name][row]:.9e}" for name in names)
+                                for row in range(len(data["time"]))]
+    path.write_text("\n".join(rows) + "\n")
+    assert startup_post.main(["startup_post.py", str(path)]) == 1
