@@ -2,7 +2,7 @@
 # Makefile  build, typical-corner benches and tests of ducdrop
 # ============================================================================
 
-BENCHES := system uphop accuracy loop startup iq psrr select_pulses crosstemp
+BENCHES := system uphop accuracy loop startup iq psrr select_pulses crosstemp flag_offset ota_offset
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 DRAWN   := dropper drop_driver thr_string thr_comp
