@@ -22,8 +22,9 @@ build/gds/%.gds: layout/%.py
 	$(KLAYOUT) -r $< -rd output=$@
 
 # one bench at typical
+# Two cores at most, because a bench with mismatch rows starts all its samples at once.
 $(BENCHES): all
-	signoff sim signoff/ducdrop.toml $@ --corner typical
+	signoff sim signoff/ducdrop.toml $@ --corner typical -j 2
 
 # the project's own tests
 check:
