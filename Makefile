@@ -2,7 +2,7 @@
 # Makefile  build, typical-corner benches and tests of ducdrop
 # ============================================================================
 
-BENCHES := system uphop accuracy loop startup iq psrr select_pulses crosstemp
+BENCHES := system uphop accuracy loop startup iq psrr select_pulses crosstemp flag_offset ota_offset
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 DRAWN   := dropper drop_driver thr_string thr_comp
@@ -29,8 +29,9 @@ doc/layout_%.png: build/gds/%.gds layout/picture.py
 	$(KLAYOUT) -r layout/picture.py -rd gds=$< -rd output=$@
 
 # one bench at typical
+# Two cores at most, because a bench with mismatch rows starts all its samples at once.
 $(BENCHES): all
-	signoff sim signoff/ducdrop.toml $@ --corner typical
+	signoff sim signoff/ducdrop.toml $@ --corner typical -j 2
 
 # the project's own tests
 check:
