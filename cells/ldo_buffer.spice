@@ -16,12 +16,13 @@ xmret  ret   ret   vss   vss   sg13_lv_nmos w=10u  l=0.5u ng=2  $ drain return n
 * ----------------------------------------------------------------------------
 * When the pass is off with its gate near VIN, just after a hold is released
 * and while VIN ramps, the return alone would leave up to 1.6 V across the
-* follower. The clamp then holds the drain within one VGS of the follower gate.
-* xmdet turns it off as soon as the pass carries current, because at fast_hot
-* it would otherwise draw about 40 uA in normal operation. Its gate is switched
-* rather than tied to the OTA output, which keeps the VIN rejection.
+* follower. The clamp then holds the drain one VGS below the follower source.
+* Taken from the follower gate instead, its gate would add the follower VSG to
+* the clamp VGS, which gave 1.41 V VSD at slow_cold with VIN 1.98 V. xmdet
+* turns the clamp off as soon as the pass carries current, so that it draws
+* nothing in normal operation.
 xmclp  vin        clamp_gate drain vss sg13_hv_nmos w=16u  l=0.45u ng=4 $ outruns xmret at release
-xmcsw  clamp_gate quiet      in    vin sg13_hv_pmos w=1u   l=0.45u ng=1 $ switch only
+xmcsw  clamp_gate quiet      out   vin sg13_hv_pmos w=1u   l=0.45u ng=1 $ switch only
 xmcoff clamp_gate quiet      vss   vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ holds the clamp off
 
 * pass current sense
