@@ -32,10 +32,12 @@ rtrim0  trim0     vss  1k
 xbias   vin vdd vss pbias nbias pcas ncas ithr bias
 xgood   vin vdd vss vref ref good goodb supply_good
 xota    vin vss inp ref amp pbias nbias pcas ncas ldo_ota
+xlag    vin vss amp select selectb onh onl ldo_comp
 xbuffer vin vss amp gate pbias good ldo_buffer
-xpass   vin vddint gate good ldo_pass
+xpass   vin vddint gate good onh onl ldo_pass
+xneut   vin vdd vss dgate gate neutralizer
 xdiv    vin vdd vss vddint level trim4 trim3 trim2 trim1 trim0 fb tap_low
-+       tap_high ldo_divider
++       tap_high select selectb ldo_divider
 
 * Tian probe
 vprobe  fb  inp  dc 0 ac 1

@@ -1,27 +1,29 @@
-ducdrop up-hop bench: 0.9 V to 1.2 V at 2 mA
+ducdrop up-hop bench: dropper search, then a down-hop and an up-hop at 2 mA
 * ============================================================================
-* uphop.sp  up-hop time and overshoot at 2 mA
+* uphop.sp  up-hop time and overshoot, and the down-hop before it, at 2 mA
 * ============================================================================
 
 .include netlist/ducdrop.spice
 .model search_cosim d_cosim simulation="$ROOT/build/rtl/search_cosim.so"
 
-.param iload=2m acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0
+.param iload=100u acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0
 .include benches/stimulus.spice
 
-* down-hop at 2 us, up-hop at 6 us
-vsel   sel_s 0 pwl(0 {vdd} 2u {vdd} 2.0001u 0 6u 0 6.0001u {vdd})
-rsel   sel_s selecthigh 1k
-rstart 0 searchstart 1k
+* search at 0.1 mA, as in production; the load then steps to 2 mA at 15.5 us
+iextra   vddint     0        pwl(0 0 15.5u 0 15.51u 1.9m)
 
-.save v(vddint) v(selecthigh) v(xdut.xcore.xldo.gate)
-.tran 10n 7u
+* down-hop at 17 us, up-hop at 21 us
+vsel     sel_src    0        pwl(0 {vdd} 17u {vdd} 17.0001u 0 21u 0 21.0001u {vdd})
+rsel     sel_src    selecthigh  1k
+vstart   start_src  0        pwl(0 0 1.2u 0 1.2001u {vdd})
+rstart   start_src  searchstart 1k
 
-.meas tran t_select when v(selecthigh)='vdd/2' rise=1
-.meas tran t_reach when v(vddint)=1.185 rise=1 td=5u
-.meas tran uphop_ns param='(t_reach - t_select)*1e9'
-.meas tran peak_v max v(vddint) from=6u to=7u
-.meas tran low_before_v avg v(vddint) from=5.8u to=6u
-.meas tran pass_gate_min_v min v(xdut.xcore.xldo.gate) from=6u to=7u
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vddint) v(selecthigh) v(searchstart) v(done) v(xdut.xcore.xldo.gate) v(vdd)
+tran 2n 22u
+wrdata uphop.dat v(vddint) v(selecthigh) v(searchstart) v(done) v(xdut.xcore.xldo.gate) v(vdd)
+.endc
 
 .end

@@ -53,8 +53,46 @@ xpmuxb1      sel      ownb     mux_p    vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=
 xpmuxb2      sel      shb      mux_p    vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=1   $ series pair, twice the inverter
 xnselb       selb     sel      vss      vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   $ minimum
 xpselb       selb     sel      vdd      vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ twice the NMOS
-xnlevel      level    selb     vss      vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ drives the divider level shifters
-xplevel      level    selb     vdd      vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=1   $ twice the NMOS
+
+* The level follows a filtered select. A rise must last about 5 ns to be taken as a
+* request, so a glitch moves neither the level nor VDDINT. A fall that comes before
+* the armed timer runs out holds the level at 1.2 V until the dropper is fired, so
+* that the loop does not turn the pass off while VDDINT waits above the band.
+xpdlyg       dlyg_r   selb     vdd      vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ charge switch, rppd sets the slope
+xrdlyg       dlyg_r   g_c      vss      rppd      w=0.5u  l=54.6u    $ 28 kOhm with 0.25 pF, 5 ns
+xcdlyg       g_c      vss               cap_cmim  w=12.9u  l=12.9u  $ with the rppd above
+xndlyg       g_c      selb     vss      vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ fast reset
+xngs         gb       g_c      vss      vss  sg13_lv_nmos  w=0.5u   l=1u     ng=1   $ long L against crowbar current on the slow ramp
+xpgs         gb       g_c      vdd      vdd  sg13_lv_pmos  w=1u     l=1u     ng=1   $ long L against crowbar current on the slow ramp
+xnsfa        selfb    sel      sf_s     vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ series pair, twice the inverter
+xnsfb        sf_s     gd       vss      vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ series pair, twice the inverter
+xpsfa        selfb    sel      vdd      vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ as the inverter PMOS
+xpsfb        selfb    gd       vdd      vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ as the inverter PMOS
+xngd         gd       gb       vss      vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   $ minimum
+xpgd         gd       gb       vdd      vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ twice the NMOS
+
+xnself       self     selfb    vss      vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   $ minimum
+xpself       self     selfb    vdd      vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ twice the NMOS
+
+* request, set by a filtered rise and kept only while the hold is
+xnreqa1      reqb     req      req_n    vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ series with the b NMOS
+xnreqa2      req_n    hold     vss      vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ series with the b NMOS
+xnreqb       reqb     self     vss      vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   $ minimum
+xpreqa1      req_p    req      vdd      vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=1   $ series with the b PMOS
+xpreqa2      req_p    hold     vdd      vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=1   $ series with the b PMOS
+xpreqb       reqb     self     req_p    vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=1   $ series with the a PMOS
+xnreq        req      reqb     vss      vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   $ minimum
+xpreq        req      reqb     vdd      vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ twice the NMOS
+
+* level = filtered select, or a request still waiting for the timer
+xnwaita      waitb    req      wait_s   vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ series pair, twice the inverter
+xnwaitb      wait_s   t100b    vss      vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ series pair, twice the inverter
+xpwaita      waitb    req      vdd      vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ as the inverter PMOS
+xpwaitb      waitb    t100b    vdd      vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ as the inverter PMOS
+xnlevela     level    selfb    level_s  vss  sg13_lv_nmos  w=2u     l=0.13u  ng=1   $ series pair, drives the divider level shifters
+xnlevelb     level_s  waitb    vss      vss  sg13_lv_nmos  w=2u     l=0.13u  ng=1   $ series pair, drives the divider level shifters
+xplevela     level    selfb    vdd      vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=1   $ as the NMOS pair
+xplevelb     level    waitb    vdd      vdd  sg13_lv_pmos  w=2u     l=0.13u  ng=1   $ as the NMOS pair
 
 * ----------------------------------------------------------------------------
 * Arm hold
@@ -75,13 +113,23 @@ xparm        arm      holdb    vdd      vdd  sg13_lv_pmos  w=4u     l=0.13u  ng=
 
 * 100 ns armed timer, 125 ns at typical so that the fast corner stays above 100 ns
 xpdlyt100    dlyt100_r holdb    vdd      vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ charge switch, rppd sets the slope
-xrdlyt100    dlyt100_r t100     vss      rppd      w=0.5u  l=290u     $ 149 kOhm with 1.5 pF, 125 ns
+xrdlyt100    dlyt100_r t100     vss      rppd      w=0.5u  l=278u     $ 145 kOhm with 1.5 pF, 127 ns
 xcdlyt100    t100     vss               cap_cmim  w=31.6u  l=31.6u  $ with the rppd above
 xndlyt100    t100     holdb    vss      vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ fast reset
 xnt100s      t100b    t100     vss      vss  sg13_lv_nmos  w=0.5u   l=1u     ng=1   $ long L against crowbar current on the slow ramp
 xpt100s      t100b    t100     vdd      vdd  sg13_lv_pmos  w=1u     l=1u     ng=1   $ long L against crowbar current on the slow ramp
-xnt100a      armed    t100b    vss      vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   $ minimum
-xpt100a      armed    t100b    vdd      vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ twice the NMOS
+
+* armed comes 2 ns after the timer. A fall that waited for the timer is then served
+* after the level has dropped, so the regulator's hop window is already open when
+* the dropper fires.
+xpdlyad      dlyad_r  t100b    vdd      vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ charge switch, rppd sets the slope
+xrdlyad      dlyad_r  ad_c     vss      rppd      w=0.5u  l=19.5u    $ 10 kOhm with 0.25 pF, 2 ns
+xcdlyad      ad_c     vss               cap_cmim  w=12.9u  l=12.9u  $ with the rppd above
+xndlyad      ad_c     t100b    vss      vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ fast reset
+xnads        adb      ad_c     vss      vss  sg13_lv_nmos  w=0.5u   l=1u     ng=1   $ long L against crowbar current on the slow ramp
+xpads        adb      ad_c     vdd      vdd  sg13_lv_pmos  w=1u     l=1u     ng=1   $ long L against crowbar current on the slow ramp
+xnad         armed    adb      vss      vss  sg13_lv_nmos  w=0.5u   l=0.13u  ng=1   $ minimum
+xpad         armed    adb      vdd      vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ twice the NMOS
 
 * ----------------------------------------------------------------------------
 * Dropper latch

@@ -2,7 +2,7 @@
 * ldo_divider.spice  compensated feedback divider, trim and level select
 * ============================================================================
 .subckt ldo_divider vin vdd vss vddint level trim4 trim3 trim2 trim1 trim0
-+ fb tap_low tap_high
++ fb tap_low tap_high select selectb
 
 * ----------------------------------------------------------------------------
 * Trim chain

@@ -12,7 +12,8 @@ xmia   folda inp   srca  srca  sg13_hv_pmos w=40u  l=1u   ng=4  $ weak inversion
 xmib   foldb inn   srcb  srcb  sg13_hv_pmos w=40u  l=1u   ng=4  $ weak inversion, tail keeps 0.2 V at VIN 1.62 V
 
 * The pair is degenerated to about 25 uS, so that the OTA gain above the lag
-* zero (gm times rc) is near 0.6 and the loop crosses 4 to 6 MHz at 2 mA.
+* zero (gm times the Rc of ldo_comp) is near 0.6 and the loop crosses 4 to
+* 6 MHz at 2 mA.
 xrdeg  srca  srcb  vss         rppd         w=1u   l=206u       $ 53 kOhm
 
 * ----------------------------------------------------------------------------
@@ -28,14 +29,4 @@ xmpa   topa  mirr  vin   vin   sg13_hv_pmos w=8u   l=2u   ng=1  $ unit density, 
 xmpb   topb  mirr  vin   vin   sg13_hv_pmos w=8u   l=2u   ng=1  $ unit density, 4 uA
 xmqa   mirr  pcas  topa  vin   sg13_hv_pmos w=16u  l=1u   ng=2  $ quarter density, keeps xmpa saturated
 xmqb   out   pcas  topb  vin   sg13_hv_pmos w=16u  l=1u   ng=2  $ quarter density, keeps xmpb saturated
-
-* ----------------------------------------------------------------------------
-* Compensation
-* ----------------------------------------------------------------------------
-* Rc Cc is 480 ns, so most of the wind-up from an up-hop has decayed by the
-* down-hop one search clock later.
-* Cc returns to VIN so that the pass gate follows VIN ripple, and the pass
-* stays off while VIN ramps.
-xrc    out   comp  vss         rppd         w=1u   l=93.14u     $ 24 kOhm
-xcc    comp  vin               cap_cmim     w=115.5u l=115.5u   $ 20 pF, lag zero at 330 kHz
 .ends ldo_ota

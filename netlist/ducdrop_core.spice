@@ -9,7 +9,7 @@
 + search_select search_own code_in3 code_in2 code_in1 code_in0 flag_low flag_high
 
 * regulator
-xldo vin vdd vss vddint vref level trim4 trim3 trim2 trim1 trim0 tap_low tap_high ithr ldo
+xldo vin vdd vss vddint vref level dgate trim4 trim3 trim2 trim1 trim0 tap_low tap_high ithr ldo
 
 * hop control
 xhop vdd vss selecthigh search_select search_own above code_in3 code_in2 code_in1 code_in0

@@ -1,0 +1,91 @@
+# ============================================================================
+# pulses_record.py  synthetic select-pulse and up-hop waveforms
+# ============================================================================
+
+from system_record import VDD, logic, piecewise
+
+PULSES = [(16.7e-6, 2e-9), (17.4e-6, 20e-9), (18.1e-6, 90e-9), (18.8e-6, 100e-9), (19.5e-6, 400e-9),
+          (20.6e-6, 150e-9), (21.45e-6, 250e-9), (22.4e-6, 600e-9)]
+FIRST_FALL, LAST_RISE, END = 16.0e-6, 23.7e-6, 25.2e-6
+ARMED_AFTER = 127e-9
+SLEW = 3e6
+LANDING, DROP = 0.897, 3e-9
+
+
+def text(signals, step=2e-9, end=END):
+    times = sorted({round(k * step, 12) for k in range(int(end / step) + 1)}
+                   | {round(t, 12) for points in signals.values() for t, _ in points if t <= end})
+    names = list(signals)
+    lines = [" time " + " ".join(names)]
+    lines += [f" {t:.9e} " + " ".join(f"{piecewise(signals[n], t):.9e}" for n in names) for t in times]
+    return "\n".join(lines) + "\n"
+
+
+def pulses(done_at=13.5e-6, fire_short=False, skip=None, twice=None, excursion=None, before=None,
+           overshoot=False, pulse_list=PULSES):
+    """Select-pulse bench record. skip and twice name a pulse index (0 is the first fall) that fires
+    not at all or twice; excursion is (index, peak) for VDDINT leaving the band 30 ns after the serve;
+    before is (index, value) for VDDINT at the rise of that pulse."""
+    select = [FIRST_FALL]
+    for rise, width in pulse_list:
+        select += [rise, rise + width]
+    select.append(LAST_RISE)
+
+    vddint, armed, fires = [(0.0, 1.2)], [], []
+    events = [(None, FIRST_FALL)] + [(rise, rise + width) for rise, width in pulse_list]
+    for index, (rise, fall) in enumerate(events):
+        if rise is not None:
+            start = before[1] if before and before[0] == index else 0.9
+            vddint += [(rise - 50e-9, start), (rise, start)]
+            armed += [rise + ARMED_AFTER]
+        served = fall if rise is None else max(fall, rise + ARMED_AFTER)
+        short = rise is not None and fall - rise < 5e-9
+        if short and not fire_short:
+            vddint += [(served, vddint[-1][1]), (served + 50e-9, 0.9)]
+        else:
+            top = 1.2 if rise is None else min(1.2, vddint[-1][1] + SLEW * (served - rise))
+            vddint += [(served + 0.5e-9, top), (served + 0.5e-9 + DROP, LANDING)]
+            if skip != index:
+                fires += [served + 0.5e-9]
+                if twice == index:
+                    fires += [served + 20e-9]
+            if excursion and excursion[0] == index:
+                vddint += [(served + 30e-9, excursion[1]), (served + 60e-9, 0.905)]
+            vddint += [(served + 100e-9, 0.9)]
+        armed += [served + 20e-9]
+
+    vddint += [(LAST_RISE, 0.9)]
+    if overshoot:
+        vddint += [(LAST_RISE + 300e-9, 1.24), (LAST_RISE + 600e-9, 1.2)]
+    else:
+        vddint += [(LAST_RISE + 250e-9, 1.2)]
+
+    signals = {
+        "v(vddint)": vddint,
+        "v(selecthigh)": logic(select, start_high=True),
+        "v(searchstart)": logic([1.2e-6]),
+        "v(done)": logic([done_at] if done_at else []),
+        "v(dropcode3)": [(0.0, 0.0)], "v(dropcode2)": [(0.0, VDD)],
+        "v(dropcode1)": [(0.0, VDD)], "v(dropcode0)": [(0.0, 0.0)],
+        "v(xdut.xcore.dgate)": logic([edge for fire in fires for edge in (fire, fire + 2e-9)]),
+        "v(xdut.xcore.xhop.armed)": logic(sorted(armed), start_high=True),
+        "v(vdd)": [(0.0, VDD)],
+    }
+    return text(signals)
+
+
+def uphop(fall=17e-6, rise=21e-6, landing=0.898, excursion=None, reach=True, done_at=13.5e-6):
+    """Up-hop bench record: a down-hop at 2 mA, then an up-hop over 50 ns to 1.2 V."""
+    vddint = [(0.0, 1.2), (fall, 1.2), (fall + 3e-9, landing)]
+    if excursion:
+        vddint += [(fall + 20e-9, excursion), (fall + 40e-9, 0.9)]
+    vddint += [(fall + 100e-9, 0.9), (rise, 0.9), (rise + 50e-9, 1.2 if reach else 1.18), (22e-6, 1.2 if reach else 1.18)]
+    signals = {
+        "v(vddint)": vddint,
+        "v(selecthigh)": logic([fall, rise], start_high=True),
+        "v(searchstart)": logic([1.2e-6]),
+        "v(done)": logic([done_at] if done_at else []),
+        "v(xdut.xcore.xldo.gate)": [(0.0, 1.03), (rise, 1.03), (rise + 5e-9, 0.95), (rise + 60e-9, 1.03)],
+        "v(vdd)": [(0.0, VDD)],
+    }
+    return text(signals, end=22e-6)
