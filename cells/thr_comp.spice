@@ -25,10 +25,10 @@ xin1    x1    inp   tail  vss  sg13_lv_nmos  w=8u    l=1u     ng=4  $ L of 1 um 
 xin2    x2    innf  tail  vss  sg13_lv_nmos  w=8u    l=1u     ng=4  $ matched to xin1
 
 * diode loads and mirrors
-xld1    x1    x1    vdd   vdd  sg13_lv_pmos  w=8u    l=0.25u  ng=4  $ low gain keeps x1 fast
-xld2    x2    x2    vdd   vdd  sg13_lv_pmos  w=8u    l=0.25u  ng=4  $ matched to xld1
-xmp1    out1  x1    vdd   vdd  sg13_lv_pmos  w=8u    l=0.25u  ng=4  $ 1:1 copy of the inp side
-xmp2    y     x2    vdd   vdd  sg13_lv_pmos  w=8u    l=0.25u  ng=4  $ 1:1 copy of the inn side
+xld1    x1    x1    vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ short L keeps the x1 pole high
+xld2    x2    x2    vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ matched to xld1
+xmp1    out1  x1    vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ 1:1 copy of the inp side
+xmp2    y     x2    vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ 1:1 copy of the inn side
 xmn1    y     y     vss   vss  sg13_lv_nmos  w=4u    l=0.25u  ng=2  $ folds the inn side down
 xmn2    out1  y     vss   vss  sg13_lv_nmos  w=4u    l=0.25u  ng=2  $ matched to xmn1
 
@@ -39,11 +39,11 @@ xoff3   y     armb  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  $ minimum
 xoff4   out1  armb  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  $ minimum
 
 * output, held "below" while disarmed
-xinvn   out2  out1  vss   vss  sg13_lv_nmos  w=0.5u  l=0.13u  ng=1  $ light load on out1
-xinvp   out2  out1  vdd   vdd  sg13_lv_pmos  w=1u    l=0.13u  ng=1  $ twice the NMOS
+xinvn   out2  out1  vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ sized with xinvp for the out2 edge, the critical one
+xinvp   out2  out1  vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ twice the NMOS
 xnorn1  above out2  vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ drives the hop_ctrl buffer
 xnorn2  above armb  vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ as xnorn1
-xnorp1  nor1  armb  vdd   vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ series pair, four times the NMOS
-xnorp2  above out2  nor1  vdd  sg13_lv_pmos  w=4u    l=0.13u  ng=2  $ as xnorp1
+xnorp1  nor1  armb  vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ series pair, twice the NMOS; light load on out2
+xnorp2  above out2  nor1  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ as xnorp1
 
 .ends thr_comp

@@ -247,8 +247,10 @@ for device, x in ((dummy_left, -0.5), (dummy_right, 21.81)):
 # ----------------------------------------------------------------------------
 
 # Each load and mirror device is drawn as two equal units.
-LOAD = {"w": 8, "l": 0.25, "ng": 4}
+LOAD = {"w": 4, "l": 0.13, "ng": 2}
 MIRROR = {"w": 4, "l": 0.25, "ng": 2}
+NOR_P = {"w": 2, "ng": 1}
+INV_N = 1
 
 
 def unit_width(l, ng):
@@ -257,7 +259,8 @@ def unit_width(l, ng):
 
 LOAD_Y = 10.5
 load_pitch = unit_width(LOAD["l"], LOAD["ng"] // 2) + 0.64
-loads = [mos("pmos", i * load_pitch, LOAD_Y, LOAD["w"] / 2, LOAD["l"], LOAD["ng"] // 2)
+load_x = (pair[-1]["right"] - 9 * load_pitch - unit_width(LOAD["l"], LOAD["ng"] // 2)) / 2
+loads = [mos("pmos", load_x + i * load_pitch, LOAD_Y, LOAD["w"] / 2, LOAD["l"], LOAD["ng"] // 2)
          for i in range(10)]
 load_dummy_left, ld1_a, ld2_a, mp1_a, mp2_a, mp2_b, mp1_b, ld2_b, ld1_b, load_dummy_right = loads
 LOAD_END = loads[-1]["right"]
@@ -265,19 +268,19 @@ LOAD_END = loads[-1]["right"]
 # logic PMOS right of the loads, each NMOS partner straight above it in the next row
 LOGIC_X = LOAD_END + 1.0
 logic_x = [LOGIC_X + i * 1.5 for i in range(4)] + [LOGIC_X + 6.0, LOGIC_X + 8.0]
-invp = mos("pmos", logic_x[0], LOAD_Y, 1, 0.13, 1)
+invp = mos("pmos", logic_x[0], LOAD_Y, 2 * INV_N, 0.13, 1)
 off1 = mos("pmos", logic_x[1], LOAD_Y, 0.5, 0.13, 1)
 off2 = mos("pmos", logic_x[2], LOAD_Y, 0.5, 0.13, 1)
 armp = mos("pmos", logic_x[3], LOAD_Y, 1, 0.13, 1)
-norp1 = mos("pmos", logic_x[4], LOAD_Y, 4, 0.13, 2)
-norp2 = mos("pmos", logic_x[5], LOAD_Y, 4, 0.13, 2)
+norp1 = mos("pmos", logic_x[4], LOAD_Y, NOR_P["w"], 0.13, NOR_P["ng"])
+norp2 = mos("pmos", logic_x[5], LOAD_Y, NOR_P["w"], 0.13, NOR_P["ng"])
 
 # supply line over the PMOS row
 VDD_Y = 12.9
 box("m1", -2.2, VDD_Y - 0.15, norp1["bar"][2], VDD_Y + 0.15)
 for device in (invp, off1, off2, armp):
     wire("m1", device["evens"][0], device["bar"][1] + 0.15, device["evens"][0], VDD_Y, 0.16)
-for device, x in ((load_dummy_left, -0.5), (load_dummy_right, LOAD_END + 0.45)):
+for device, x in ((load_dummy_left, load_x - 0.45), (load_dummy_right, LOAD_END + 0.45)):
     tie(device, x)
 place(pcell("ntap1", w="1u", l="1u"), -2.2, LOAD_Y + 0.5)
 wire("m1", -1.7, LOAD_Y + 1.0, -1.7, VDD_Y)
@@ -302,12 +305,12 @@ via(x2, y2, "m1", "m2")
 # NMOS mirror under the middle of the load row
 MIRROR_Y = 14.6
 mirror_pitch = unit_width(MIRROR["l"], MIRROR["ng"] // 2) + 0.67
-mirror_x = (LOAD_END - 5 * mirror_pitch - unit_width(MIRROR["l"], MIRROR["ng"] // 2)) / 2
+mirror_x = (load_x + LOAD_END - 5 * mirror_pitch - unit_width(MIRROR["l"], MIRROR["ng"] // 2)) / 2
 mirror = [mos("nmos", mirror_x + i * mirror_pitch, MIRROR_Y, MIRROR["w"] / 2, MIRROR["l"],
               MIRROR["ng"] // 2) for i in range(6)]
 mirror_dummy_left, mn1_a, mn2_a, mn2_b, mn1_b, mirror_dummy_right = mirror
 
-invn = mos("nmos", logic_x[0], MIRROR_Y, 0.5, 0.13, 1)
+invn = mos("nmos", logic_x[0], MIRROR_Y, INV_N, 0.13, 1)
 # idle pull-downs beside the mirror, to keep y and out1 short
 off3 = mos("nmos", mirror_x - 2.0, MIRROR_Y, 0.5, 0.13, 1)
 off4 = mos("nmos", mirror[-1]["right"] + 1.1, MIRROR_Y, 0.5, 0.13, 1)
@@ -373,36 +376,44 @@ def strap_y(device):
     return (device["strap"][1] + device["strap"][3]) / 2
 
 
-# Pair straps share a column with the load terminal above them where the net is the same.
-to_rail("inp", in1_a["gate"][0] + 0.15, gate_y(in1_a), "m1", away=+1)
-to_rail("inp", 13.3, gate_y(in1_b), "m1", away=+1)
-to_rail("x1", in1_a["strap"][0] + 0.05, strap_y(in1_a), "m2")
-to_rail("x1", in1_b["strap"][2] - 0.15, strap_y(in1_b), "m2")
-for device, load in ((in2_a, ld2_a), (in2_b, ld2_b)):
-    to_rail("innf", *gate_point(device), "m1", away=+1)
-    to_rail("x2", load["odds"][0], strap_y(device), "m2")
+def shared(first, second):
+    """Middle of the overlap of two terminals on one net, for a column they share."""
+    return (max(first[0], second[0]) + min(first[2], second[2])) / 2
 
-# loads
+
+# input pair and the load gates below the PMOS row
+to_rail("inp", in1_a["gate"][0] + 0.13, gate_y(in1_a), "m1", away=+1)
+to_rail("inp", in1_b["gate"][2] - 0.19, gate_y(in1_b), "m1", away=+1)
+to_rail("innf", in2_a["gate"][0] + 0.24, gate_y(in2_a), "m1", away=+1)
+to_rail("innf", in2_b["gate"][0] + 0.26, gate_y(in2_b), "m1", away=+1)
+to_rail("x2", in2_a["strap"][0] + 0.15, strap_y(in2_a), "m2")
+to_rail("x2", in2_b["strap"][2] - 0.2, strap_y(in2_b), "m2")
+for pair_unit, load in ((in1_a, mp1_a), (in1_b, mp1_b)):
+    column = shared(pair_unit["strap"], load["gate"])
+    to_rail("x1", column, strap_y(pair_unit), "m2")
+    to_rail("x1", column, gate_y(load), "m1")
+for device in (mp2_a, mp2_b):
+    to_rail("x2", *gate_point(device, 0.25), "m1")
 for device, net in ((ld1_a, "x1"), (ld1_b, "x1"), (ld2_a, "x2"), (ld2_b, "x2")):
     to_rail(net, device["odds"][0], device["strap"][1] - 0.5, "m2")
-to_rail("x1", *gate_point(mp1_a), "m1")
-to_rail("x1", *gate_point(mp1_b), "m1")
-to_rail("x2", mp2_a["gate"][2] - 0.3, gate_y(mp2_a), "m1")
-to_rail("x2", *gate_point(mp2_b), "m1")
-for device, net in ((mp1_a, "out1"), (mp1_b, "out1"), (mp2_a, "y"), (mp2_b, "y")):
-    to_rail(net, *strap_point(device), "m2")
 
-# NMOS mirror
-for device in (mn1_a, mn1_b):
-    to_rail("y", device["odds"][0], device["strap"][1] - 0.5, "m2")
-for device in (mn2_a, mn2_b):
-    to_rail("y", *gate_point(device, 0.05), "m1")
-    to_rail("out1", *strap_point(device, 0.35), "m2")
+# load drains and the NMOS mirror above the PMOS row
+for load, mirror_unit in ((mp2_a, mn2_a), (mp2_b, mn2_b)):
+    column = shared(load["strap"], mirror_unit["gate"])
+    to_rail("y", column, strap_y(load), "m2")
+    to_rail("y", column, gate_y(mirror_unit), "m1")
+    box("m2", mirror_unit["strap"][2] - 0.1, mirror_unit["strap"][1], mirror_unit["strap"][2] + 0.3,
+        mirror_unit["strap"][3])
+    to_rail("out1", mirror_unit["strap"][2] + 0.155, strap_y(mirror_unit), "m2")
+to_rail("y", mn1_a["gate"][0] + 0.02, gate_y(mn1_a), "m1")
+to_rail("y", mn1_b["strap"][2] - 0.1, strap_y(mn1_b), "m2")
+to_rail("out1", mp1_a["strap"][2] - 0.15, strap_y(mp1_a), "m2")
+to_rail("out1", mp1_b["strap"][0] + 0.03, strap_y(mp1_b), "m2")
 
 # logic
 for device, gate, drain in ((invp, "out1", "out2"), (off1, "arm", "x1"), (off2, "arm", "x2"),
-                            (armp, "arm", "armb"), (invn, "out1", "out2"), (off4, "armb", "out1"),
-                            (off3, "armb", "y"), (armn, "arm", "armb"), (norn2, None, "above")):
+                            (armp, None, "armb"), (invn, "out1", "out2"), (off4, "armb", "out1"),
+                            (off3, "armb", "y"), (armn, None, "armb"), (norn2, None, "above")):
     if gate:
         to_rail(gate, *gate_point(device, 0.05), "m1")
     to_rail(drain, *strap_point(device, 0.40), "m2")
@@ -416,7 +427,9 @@ box("m2", norp2["strap"][0], norp2["strap"][1], norp2["strap"][2] + 0.35, norp2[
 to_rail("above", norp2["strap"][2] + 0.2, strap_y(norp2), "m2")
 
 # bias switches, armb through a rail of its own under the tail
-to_rail("arm", *gate_point(bias_switch, 0.05), "m1")
+arm_column = shared(bias_switch["gate"], armp["gate"])
+for device in (bias_switch, armp, armn):
+    to_rail("arm", arm_column, gate_y(device), "m1")
 to_rail("armb_low", *gate_point(bias_off, 0.05), "m1")
 JUMP_X = NTAP_X + 2.2
 wire("m3", JUMP_X, RAILS["armb_low"], JUMP_X, RAILS["armb"])
