@@ -10,7 +10,8 @@ KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all check test layout $(BENCHES)
 
-all: rtl
+# the drawn blocks whose layout scripts exist
+all: rtl $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).py),build/gds/$(cell).gds))
 
 include rtl/Makefile.inc
 
