@@ -121,11 +121,32 @@ def mos(kind, x, y, w, l, ng, flip=False):
     strap = (odds[0] - 0.15, middle - 0.15, max(odds[-1] + 0.15, odds[0] + 0.35), middle + 0.15)
     box("m2", *strap)
     return {"gate": gate, "bar": bar, "strap": strap, "odds": odds, "evens": evens,
-            "x": x, "right": x + ng * pitch + 0.30, "y": y, "top": y + finger}
+            "x": x, "right": x + ng * pitch + 0.30}
 
 
-def centre(rect):
-    return ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
+def gate_y(device):
+    return (device["gate"][1] + device["gate"][3]) / 2
+
+
+def strap_y(device):
+    return (device["strap"][1] + device["strap"][3]) / 2
+
+
+def gate_point(device, offset=0.15):
+    return device["gate"][0] + offset, gate_y(device)
+
+
+def strap_point(device, offset=0.25):
+    return device["strap"][0] + offset, strap_y(device)
+
+
+def bar_point(device, offset=0.0):
+    return device["evens"][0] + offset, (device["bar"][1] + device["bar"][3]) / 2
+
+
+def shared(first, second):
+    """Middle of the overlap of two terminals on one net, for a column they share."""
+    return (max(first[0], second[0]) + min(first[2], second[2])) / 2
 
 
 # ----------------------------------------------------------------------------
@@ -134,7 +155,6 @@ def centre(rect):
 
 # Every net that leaves a device row has one metal4 rail; each terminal rises
 # on its own metal3 stub and drops a via onto its rail.
-RAILS = {}
 rail_span = {}
 stubs = []
 
@@ -152,7 +172,7 @@ def to_rail(net, x, y, layer, away=-1):
 
 def draw_rails():
     for net, xs in rail_span.items():
-        wire("m4", min(xs), RAILS[net], max(xs) + 0.0, RAILS[net])
+        wire("m4", min(xs), RAILS[net], max(xs), RAILS[net])
 
     # stubs must keep clear of each other, or share one column on one net
     clashes = []
@@ -165,38 +185,23 @@ def draw_rails():
         raise ValueError("stubs collide: " + "; ".join(clashes))
 
 
-def tie(device, x, layer_net_rail=None):
+def tie(device, x):
     """Dummy: gate bar, diffusion bar and strap joined on a metal1 post at x."""
     low = min(device["gate"][1], device["bar"][1])
     high = max(device["gate"][3], device["bar"][3])
     wire("m1", x, low + 0.15, x, high - 0.15)
     box("m1", min(x, device["gate"][0]), device["gate"][1], max(x, device["gate"][2]), device["gate"][3])
     box("m1", min(x, device["bar"][0]), device["bar"][1], max(x, device["bar"][2]), device["bar"][3])
-    strap_y = (device["strap"][1] + device["strap"][3]) / 2
-    box("m2", min(x, device["strap"][0]) - 0.15, device["strap"][1], max(x, device["strap"][2]), device["strap"][3])
-    via(x, strap_y, "m1", "m2")
+    box("m2", min(x, device["strap"][0]) - 0.15, device["strap"][1], max(x, device["strap"][2]),
+        device["strap"][3])
+    via(x, strap_y(device), "m1", "m2")
 
 
 def diode(device):
     """Gate bar onto the strap of the same device."""
     x = device["odds"][0]
-    gate_y = (device["gate"][1] + device["gate"][3]) / 2
-    strap_y = (device["strap"][1] + device["strap"][3]) / 2
-    via(x, gate_y, "m1", "m2")
-    wire("m2", x, gate_y, x, strap_y)
-
-
-def gate_point(device, offset=None):
-    x = device["gate"][0] + 0.15 if offset is None else device["gate"][0] + offset
-    return x, (device["gate"][1] + device["gate"][3]) / 2
-
-
-def strap_point(device, offset=0.25):
-    return device["strap"][0] + offset, (device["strap"][1] + device["strap"][3]) / 2
-
-
-def bar_point(device, offset=0.0):
-    return device["evens"][0] + offset, (device["bar"][1] + device["bar"][3]) / 2
+    via(x, gate_y(device), "m1", "m2")
+    wire("m2", x, gate_y(device), x, strap_y(device))
 
 
 # ----------------------------------------------------------------------------
@@ -210,9 +215,10 @@ bias_switch = mos("nmos", 23.0, TAIL_Y, 2, 0.13, 1)
 bias_off = mos("nmos", 24.6, TAIL_Y, 0.5, 0.13, 1)
 
 # nbias: tail gates, the diode and both bias switches
+post = bias_diode["x"] - 0.55
 box("m1", tail["gate"][2] - 0.1, tail["gate"][1], bias_diode["gate"][0] + 0.1, tail["gate"][3])
-wire("m1", 18.35, tail["gate"][1] + 0.1, 18.35, bias_diode["bar"][3] - 0.15)
-box("m1", 18.2, bias_diode["bar"][1], bias_switch["bar"][2], bias_diode["bar"][3])
+wire("m1", post, tail["gate"][1] + 0.1, post, bias_diode["bar"][3] - 0.15)
+box("m1", post - 0.15, bias_diode["bar"][1], bias_switch["bar"][2], bias_diode["bar"][3])
 wire("m1", bias_off["evens"][0], bias_off["bar"][1] + 0.15, bias_off["evens"][0], bias_diode["bar"][3] - 0.15, 0.16)
 box("m1", bias_switch["bar"][2] - 0.1, bias_diode["bar"][1], bias_off["evens"][0] + 0.08, bias_diode["bar"][3])
 
@@ -238,15 +244,15 @@ dummy_left, in2_a, in1_a, in1_b, in2_b, dummy_right = pair
 # tail plate joins the pair's sources to the tail drains
 box("m1", in2_a["bar"][0], tail["bar"][1], in2_b["bar"][2], in2_a["bar"][3])
 
-for device, x in ((dummy_left, -0.5), (dummy_right, 21.81)):
+for device, x in ((dummy_left, -0.5), (dummy_right, dummy_right["right"] + 0.45)):
     tie(device, x)
-    wire("m2", x, VSS_Y, x, (device["strap"][1] + device["strap"][3]) / 2)
+    wire("m2", x, VSS_Y, x, strap_y(device))
 
 # ----------------------------------------------------------------------------
 # Loads and mirrors, common centroid between dummies
 # ----------------------------------------------------------------------------
 
-# Each load and mirror device is drawn as two equal units.
+# sizes as in the schematic; each load and mirror device is drawn as two equal units
 LOAD = {"w": 4, "l": 0.13, "ng": 2}
 MIRROR = {"w": 4, "l": 0.25, "ng": 2}
 NOR_P = {"w": 2, "ng": 1}
@@ -368,19 +374,6 @@ RAILS = {"x2": 5.6, "inp": 6.5, "innf": 7.4, "x1": 8.3, "arm": 9.2,
          "armb_low": -2.6}
 
 
-def gate_y(device):
-    return (device["gate"][1] + device["gate"][3]) / 2
-
-
-def strap_y(device):
-    return (device["strap"][1] + device["strap"][3]) / 2
-
-
-def shared(first, second):
-    """Middle of the overlap of two terminals on one net, for a column they share."""
-    return (max(first[0], second[0]) + min(first[2], second[2])) / 2
-
-
 # input pair and the load gates below the PMOS row
 to_rail("inp", in1_a["gate"][0] + 0.13, gate_y(in1_a), "m1", away=+1)
 to_rail("inp", in1_b["gate"][2] - 0.19, gate_y(in1_b), "m1", away=+1)
@@ -420,7 +413,7 @@ for device, gate, drain in ((invp, "out1", "out2"), (off1, "arm", "x1"), (off2, 
 
 # each NOR gate net drops on one column through both rows
 for net, upper, lower in (("armb", norp1, norn2), ("out2", norp2, norn1)):
-    column = (max(upper["gate"][0], lower["gate"][0]) + min(upper["gate"][2], lower["gate"][2])) / 2
+    column = shared(upper["gate"], lower["gate"])
     to_rail(net, column, gate_y(upper), "m1")
     to_rail(net, column, gate_y(lower), "m1")
 box("m2", norp2["strap"][0], norp2["strap"][1], norp2["strap"][2] + 0.35, norp2["strap"][3])
