@@ -43,7 +43,7 @@ xinvn   out2  out1  vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ sized with
 xinvp   out2  out1  vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ twice the NMOS
 xnorn1  above out2  vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ drives the hop_ctrl buffer
 xnorn2  above armb  vss   vss  sg13_lv_nmos  w=1u    l=0.13u  ng=1  $ as xnorn1
-xnorp1  nor1  armb  vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ series pair, twice the NMOS; light load on out2
+xnorp1  nor1  armb  vdd   vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ series pair, twice the NMOS, small load on out2
 xnorp2  above out2  nor1  vdd  sg13_lv_pmos  w=2u    l=0.13u  ng=1  $ as xnorp1
 
 .ends thr_comp
