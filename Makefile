@@ -6,12 +6,11 @@ BENCHES := system uphop accuracy loop startup iq psrr select_pulses crosstemp fl
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 DRAWN   := dropper drop_driver thr_string thr_comp
-SCRIPTS := $(patsubst layout/%.py,%,$(wildcard $(DRAWN:%=layout/%.py)))
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 .PHONY: all check test layout pictures $(BENCHES)
 
-all: rtl $(SCRIPTS:%=build/gds/%.gds)
+all: rtl layout
 
 include rtl/Makefile.inc
 
@@ -22,8 +21,8 @@ build/gds/%.gds: layout/%.py
 	mkdir -p build/gds
 	$(KLAYOUT) -r $< -rd output=$@
 
-# pictures of the blocks whose script or GDS is at hand
-pictures: $(foreach cell,$(DRAWN),$(if $(wildcard layout/$(cell).py build/gds/$(cell).gds),doc/layout_$(cell).png))
+# pictures of the drawn blocks
+pictures: $(DRAWN:%=doc/layout_%.png)
 
 doc/layout_%.png: build/gds/%.gds layout/picture.py
 	$(KLAYOUT) -r layout/picture.py -rd gds=$< -rd output=$@
