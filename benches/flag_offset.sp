@@ -28,7 +28,7 @@ rtrim3  trim3    0  1k
 rtrim2  trim2    0  1k
 rtrim1  trim1    0  1k
 rtrim0  trim0    0  1k
-xdiv    vin vdd 0 vddint level trim4 trim3 trim2 trim1 trim0 fb tap_low tap_high ldo_divider
+xdiv    vin vdd 0 vddint level trim4 trim3 trim2 trim1 trim0 fb tap_low tap_high select selectb ldo_divider
 cfb     fb       0  0.2p  $ OTA gate, estimate
 
 * ----------------------------------------------------------------------------

@@ -23,7 +23,7 @@ rtrim2  trim2    0  1k
 rtrim1  trim1    0  1k
 rtrim0  trim0    0  1k
 
-xldo    vin vdd 0 vddint vref level trim4 trim3 trim2 trim1 trim0 tap_low tap_high ithr ldo
+xldo    vin vdd 0 vddint vref level 0 trim4 trim3 trim2 trim1 trim0 tap_low tap_high ithr ldo
 
 * ----------------------------------------------------------------------------
 * Next stages at rest and the 1 mA tester load

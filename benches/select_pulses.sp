@@ -32,7 +32,7 @@ set wr_singlescale
 set wr_vecnames
 save v(vddint) v(selecthigh) v(searchstart) v(done) v(dropcode3) v(dropcode2) v(dropcode1) v(dropcode0)
 + v(xdut.xcore.dgate) v(xdut.xcore.xhop.armed) v(vdd)
-tran 2n 25.2u
+tran 5n 25.2u
 wrdata select_pulses.dat v(vddint) v(selecthigh) v(searchstart) v(done) v(dropcode3) v(dropcode2) v(dropcode1)
 + v(dropcode0) v(xdut.xcore.dgate) v(xdut.xcore.xhop.armed) v(vdd)
 .endc

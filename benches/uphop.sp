@@ -9,11 +9,12 @@ ducdrop up-hop bench: dropper search, then a down-hop and an up-hop at 2 mA
 .param iload=100u acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0
 .include benches/stimulus.spice
 
-* search at 0.1 mA, as in production; the load then steps to 2 mA at 15.5 us
-iextra   vddint     0        pwl(0 0 15.5u 0 15.51u 1.9m)
+* Search at 0.1 mA, as in production. The load then ramps to 2 mA from 14 to 16 us
+* and VDDINT settles at 1.2 V for 10 us before the hops.
+iextra   vddint     0        pwl(0 0 14u 0 16u 1.9m)
 
-* down-hop at 17 us, up-hop at 21 us
-vsel     sel_src    0        pwl(0 {vdd} 17u {vdd} 17.0001u 0 21u 0 21.0001u {vdd})
+* down-hop at 26 us, up-hop at 30 us
+vsel     sel_src    0        pwl(0 {vdd} 26u {vdd} 26.0001u 0 30u 0 30.0001u {vdd})
 rsel     sel_src    selecthigh  1k
 vstart   start_src  0        pwl(0 0 1.2u 0 1.2001u {vdd})
 rstart   start_src  searchstart 1k
@@ -22,7 +23,7 @@ rstart   start_src  searchstart 1k
 set wr_singlescale
 set wr_vecnames
 save v(vddint) v(selecthigh) v(searchstart) v(done) v(xdut.xcore.xldo.gate) v(vdd)
-tran 2n 22u
+tran 5n 31u
 wrdata uphop.dat v(vddint) v(selecthigh) v(searchstart) v(done) v(xdut.xcore.xldo.gate) v(vdd)
 .endc
 

@@ -119,11 +119,12 @@ xndlyt100    t100     holdb    vss      vss  sg13_lv_nmos  w=1u     l=0.13u  ng=
 xnt100s      t100b    t100     vss      vss  sg13_lv_nmos  w=0.5u   l=1u     ng=1   $ long L against crowbar current on the slow ramp
 xpt100s      t100b    t100     vdd      vdd  sg13_lv_pmos  w=1u     l=1u     ng=1   $ long L against crowbar current on the slow ramp
 
-* armed comes 2 ns after the timer. A fall that waited for the timer is then served
-* after the level has dropped, so the regulator's hop window is already open when
-* the dropper fires.
+* armed comes about 6 ns after the timer. A fall that waited for the timer is then
+* served after the level has dropped, so the hop window is open and the pass gate has
+* left the up-hop drive before the dropper fires. With 2 ns, VDDINT rose 10 mV after
+* such a landing at fast_hot.
 xpdlyad      dlyad_r  t100b    vdd      vdd  sg13_lv_pmos  w=1u     l=0.13u  ng=1   $ charge switch, rppd sets the slope
-xrdlyad      dlyad_r  ad_c     vss      rppd      w=0.5u  l=19.5u    $ 10 kOhm with 0.25 pF, 2 ns
+xrdlyad      dlyad_r  ad_c     vss      rppd      w=0.5u  l=78u      $ 40 kOhm with 0.25 pF, 8 ns
 xcdlyad      ad_c     vss               cap_cmim  w=12.9u  l=12.9u  $ with the rppd above
 xndlyad      ad_c     t100b    vss      vss  sg13_lv_nmos  w=1u     l=0.13u  ng=1   $ fast reset
 xnads        adb      ad_c     vss      vss  sg13_lv_nmos  w=0.5u   l=1u     ng=1   $ long L against crowbar current on the slow ramp

@@ -25,10 +25,10 @@ xdmo   out    shortb out    vss     sg13_hv_nmos w=4u     l=0.45u ng=1
 * Tracking of the idle Cc
 * ----------------------------------------------------------------------------
 * Once a level has been held for about 2 us, the idle Cc follows the active
-* one over 2.5 us, so a load change made at one level reaches the other. The
+* one over 0.5 us, so a load change made at one level reaches the other. The
 * wind-up of a short visit never leaks across, because at 0.1 mA a 1 mV error
 * on the held Cc moves VDDINT by about 25 mV a microsecond.
-xrtrk  comph  trk    vss            rppd         w=0.5u   l=486u      $ 250 kOhm
+xrtrk  comph  trk    vss            rppd         w=0.5u   l=97.2u     $ 50 kOhm
 xmtrk  trk    track  compl  vss     sg13_hv_nmos w=0.5u   l=0.45u ng=1 $ switch only
 
 xmthc  thc    selectb vin   vin     sg13_hv_pmos w=0.3u   l=20u   ng=1 $ weak charge, about 2 us at typical
