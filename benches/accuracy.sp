@@ -49,7 +49,7 @@ foreach level 1 0
     let target = 0.9 + 0.3*$level
     let out = v(vddint)
     let error = 100*abs(out/target - 1)
-    echo "vddint_$level""_$load = $&out"
+    echo "vddint_{$level}_$load = $&out"
     if error > $worst
       set worst = $&error
     end

@@ -119,7 +119,7 @@ xndlyt100    t100     holdb    vss      vss  sg13_lv_nmos  w=1u     l=0.13u  ng=
 xnt100s      t100b    t100     vss      vss  sg13_lv_nmos  w=0.5u   l=1u     ng=1   $ long L against crowbar current on the slow ramp
 xpt100s      t100b    t100     vdd      vdd  sg13_lv_pmos  w=1u     l=1u     ng=1   $ long L against crowbar current on the slow ramp
 
-* armed comes about 6 ns after the timer. A fall that waited for the timer is then
+* armed comes about 8 ns after the timer. A fall that waited for the timer is then
 * served after the level has dropped, so the hop window is open and the pass gate has
 * left the up-hop drive before the dropper fires. With 2 ns, VDDINT rose 10 mV after
 * such a landing at fast_hot.

@@ -149,8 +149,9 @@ covered by the run named.
      - At the supply_good release, and while VIN ramps, the pass gate sits near VIN and the drain return holds
        the follower drain near 0.3 V: 1.50 V VSD and 1.37 V from gate to drain at typical, over R1's limits.
      - Overstresses the follower.
-     - An hv NMOS clamp from VIN holds the follower drain within one VGS of its gate, enabled only while a
-       sense device sees the pass carrying almost no current, so it costs about 1 uA in operation.
+     - An hv NMOS clamp from VIN holds the follower drain within one VGS of the follower source (of its gate
+       until F6), enabled only while a sense device sees the pass carrying almost no current, so it costs about
+       1 uA in operation.
      - startup at every corner, follower_oxide_v and follower_vsd_v (run).
    * - D6
      - StrongARM kickback through the 2 kOhm VREF source moved VREF between 0.38 V and 1.04 V at the strobe and
@@ -227,6 +228,138 @@ outcome in this first cut.
      - A down-hop requested less than 100 ns after an up-hop was dropped, leaving VDDINT high for about 630 ns.
      - Breaks the down-hop.
      - hop_ctrl remembers an early falling edge, keeps the comparator armed, and fires once the timer has run out
-       if VDDINT is then above the threshold.
+       if VDDINT is then above the threshold. Since E5 the level stays at 1.2 V while such a fall waits.
      - select_pulses adds a 90 ns pulse and a row of the project's own on its fall-to-0.915 V time, at most
        100 ns (run).
+
+5. Review of the first cut
+==========================
+
+A review of the first cut found that the regulator did not follow the level: once the dropper had landed,
+the pass gate still held the state of the 1.2 V level, and VDDINT could be pushed out of the band. The table
+gives each finding with its fix. The figures in the covering runs are those of the sign-off run recorded in
+results/signoff_corners_closed.md.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A fall 150 ns after a rise at 0.1 mA landed at 0.901 V, then the regulator pushed VDDINT to 0.928 V and
+       out of the 0.885 to 0.915 V band for about 600 ns. A settled down-hop at 2 mA rose to 0.927 V and was back
+       in the band after 37.7 ns.
+     - Breaks the down-hop in ordinary use.
+     - Three causes, each mended. The up-hop winds Cc up, so each level now keeps its own Cc (E1). The dropper's
+       0.3 V swing pulls the pass gate down through its Cgd, and the follower input with it, so the OTA output
+       is tied to Cc for 12 ns after each level fall (E2) and a dropper replica returns the gate charge (E3).
+       At the larger VDS of the 0.9 V level the pass gives 2 to 4.7 % more current, so a section of the pass
+       is switched off there (E4). A fall that waits for the armed timer keeps the 1.2 V level until it is
+       served (E5, E6).
+     - select_pulses_settle (falls 150, 250, 400 and 600 ns after a rise, and the 20 to 400 ns pulses),
+       uphop_downhop_settle (2 mA after a settled 1.2 V), both at every corner, at most 20 ns.
+   * - F2
+     - Up-hops at 0.1 mA overshoot to 1.234 to 1.249 V and stay above 1.218 V for about 0.7 us.
+     - No row covers it.
+     - Not mended. The per-level Cc keeps the wind-up of an up-hop from reaching the next down-hop, but the
+       up-hop itself still winds its own Cc.
+     - uphop_settle_light, a stretch row (at most 300 ns), which is missed and listed in signoff/pending.
+   * - F3
+     - Mismatch samples of the system bench kept the trim word 10000, so their 0.9 V level sat -2.6 to
+       +8.1 mV off, and one down-hop took 348.7 ns.
+     - The mismatch figures did not describe a production part.
+     - The system bench takes the tester reading and sets the trim word before it hops and searches.
+     - downhop_mismatch, at most 20 ns on each of 10 samples.
+   * - F4
+     - select_pulses passed a 2 ns pulse that fired the dropper.
+     - R7's intent unverified.
+     - A select rise must last about 5 ns before the level or a request follows it (E5).
+     - select_pulses_short (no activation after 2 ns), select_pulses_each (one after every longer pulse),
+       select_pulses_before_low and select_pulses_before_high (VDDINT in the band before each pulse).
+   * - F5
+     - The loop bench lacked the threshold string's 58 to 77 uA and the comparators' inputs.
+     - Phase margin judged at another operating point.
+     - The loop bench loads VDDINT with the string, the disarmed comparator, us_comp and the dropper held off,
+       and adds a 1 mA case.
+     - phase_margin at every corner.
+   * - F6
+     - Start-up at ss, -20 C, VDD 1.08 V and VIN 1.98 V gave the follower 1.406 V (wcs) and 1.409 V (bcs) from
+       source to drain.
+     - Overstresses the follower.
+     - The release clamp takes its gate from the follower source, so the follower's VSD cannot exceed the
+       clamp's VGS.
+     - startup_follower_vsd and startup_follower_oxide at VIN 1.62 V and 1.98 V at every corner.
+
+6. Changes made while closing the corners
+=========================================
+
+The fixes of section 5 changed the architecture. The table gives each change with the case it answers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - A down-hop 150 to 600 ns after an up-hop at 0.1 mA found Cc 15 mV below its settled value.
+     - Breaks the down-hop (F1).
+     - ldo_comp keeps one 20 pF Cc for each level, selected make before break from a latch on the two fast
+       edges of the level shifter. The idle Cc follows the active one through 50 kOhm only once a level has
+       been held for about 2 us, so a load change reaches the other level while the wind-up of a short visit
+       does not.
+     - select_pulses_settle at every corner; phase_margin.
+   * - E2
+     - The Cgd kick of the dropper's swing moved the follower input through the follower's Cgs, and the input
+       recovered through Rc over 30 ns at 2 mA.
+     - Breaks the 2 mA down-hop (F1).
+     - For about 12 ns after each fall of the level, ldo_comp ties the OTA output to the active Cc through a
+       switch with half-size dummies.
+     - uphop_downhop_settle at every corner.
+   * - E3
+     - With the follower input held, the pass gate still dipped about 23 mV and recovered over 15 ns through
+       the follower's 35 uA pull-up.
+     - Thins the 2 mA margin (F1).
+     - neutralizer: a replica of one dropper finger in 104, mirrored 1 to 8 into the pass gate while the
+       dropper conducts. Its charge is the dropper's scaled down, so it needs no timing of its own.
+     - uphop_downhop_settle at every corner.
+   * - E4
+     - The first down-hop after a long stay at 1.2 V found the pass 2 to 4.7 % too strong for its gate.
+     - Thins the 2 mA margin (F1).
+     - Four of the pass device's 140 fingers are switched off at the 0.9 V level, break before make. The
+       30 uA level bleed of D8 stays: it makes up for the threshold string's current, which is 19 uA lower at
+       the 0.9 V level, so the 1.2 V state still serves after a long stay at light load.
+     - uphop_downhop_settle and select_pulses_settle at every corner; quiescent.
+   * - E5
+     - A fall that waited for the armed timer moved the level at once. The loop then turned the pass off while
+       VDDINT waited at 1.2 V, and at slow_cold and 2 mA VDDINT sagged to 0.834 V after the landing. A 2 ns
+       pulse could fire the dropper (F4).
+     - Breaks the down-hop; damages the load.
+     - hop_ctrl filters the rise of the select (about 5 ns) for the level and sets a request from the filtered
+       select. While a request waits for the timer, the level stays at 1.2 V.
+     - select_pulses_settle, select_pulses_short, select_pulses_each, select_pulses_lowest at every corner.
+   * - E6
+     - A waiting fall served as the level fell began the dropper's swing before the hop window had opened, and
+       with the pass gate still in the up-hop drive: VDDINT rose 10 mV after the landing at fast_hot.
+     - Thins the margin of late falls (F1).
+     - hop_ctrl serves a waiting fall about 8 ns after the level has fallen. A falling edge is still accepted
+       only after at least 100 ns armed (R7).
+     - select_pulses_settle and select_pulses_late at every corner.
+   * - E7
+     - supply_good drew about 4 uA from VREF through its soft-start resistor while VDD was absent.
+     - Breaks the pin table (no DC current from VREF).
+     - An hv switch opens the soft-start resistor from VREF during the hold.
+     - startup_vref_hold at every corner.
+   * - E8
+     - The threshold comparator took 0.75 ns on its first extracted layout against the plan's 0.5 ns.
+     - Loses down-hop margin.
+     - Loads and mirrors at 4 um by 0.13 um, a larger output inverter and smaller NOR pull-ups; rails spaced so
+       that nets swinging in opposite directions are not neighbours.
+     - comparator_delay in signoff/thr_comp.toml.
