@@ -6,10 +6,11 @@ select_pulses: dropper search, then SelectHigh pulses and late falls at 0.1 mA
 .include netlist/ducdrop.spice
 .model search_cosim d_cosim simulation="$ROOT/build/rtl/search_cosim.so"
 
-.param iload=100u acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=1
+.param iload=1m acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=1
 .include benches/stimulus.spice
 
-* The search runs first, so every hop below lands at the code this part would
+* As in production, the output trim is set from a tester reading at 1 mA and the
+* search runs first, so every hop below lands at the code this part would
 * have fused. From 16 us: a hop from a settled 1.2 V, pulses of 2, 20, 90, 100
 * and 400 ns, falls 150, 250 and 600 ns after a rise, and a last up-hop.
 vsel     sel_src    0        pwl(0 {vdd}
@@ -28,11 +29,40 @@ vstart   start_src  0        pwl(0 0 1.2u 0 1.2001u {vdd})
 rstart   start_src  searchstart 1k
 
 .control
+* tester reading at 10000, 1 mA, 1.2 V
+op
+let reading = v(vddint)
+let steps = floor((1 - reading/1.2)/0.0028 + 0.5)
+let code = 16 + steps
+if code > 31
+  let code = 31
+end
+if code < 0
+  let code = 0
+end
+set code = $&code
+echo "reading_v = $&reading"
+echo "word = $code"
+
+* word to trim pins
+let rest = $code
+foreach bit 4 3 2 1 0
+  let weight = 2^$bit
+  let value = floor(rest/weight)
+  let rest = rest - value*weight
+  alterparam tr$bit = $&value
+end
+
+* During the operating point the co-simulated logic sees only its reset held low at
+* time zero, so the transient below starts it from the state of a fresh run.
+alterparam iload = 100u
+reset
+
 set wr_singlescale
 set wr_vecnames
 save v(vddint) v(selecthigh) v(searchstart) v(done) v(dropcode3) v(dropcode2) v(dropcode1) v(dropcode0)
 + v(xdut.xcore.dgate) v(xdut.xcore.xhop.armed) v(vdd)
-tran 5n 25.2u
+tran 10n 25.2u
 wrdata select_pulses.dat v(vddint) v(selecthigh) v(searchstart) v(done) v(dropcode3) v(dropcode2) v(dropcode1)
 + v(dropcode0) v(xdut.xcore.dgate) v(xdut.xcore.xhop.armed) v(vdd)
 .endc

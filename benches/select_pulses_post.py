@@ -16,6 +16,7 @@ UPHOP_TARGET, UPHOP_TOLERANCE = 1.2, 0.015
 GLITCH = 5e-9
 LATE_PULSE = 90e-9
 LEAD = 2e-9
+SEARCH_CLOCKS, CLOCK_PERIOD = 14, 1e-6
 
 
 def figures(data):
@@ -28,19 +29,24 @@ def figures(data):
     starts, dones = rising("v(searchstart)"), rising("v(done)")
     if len(starts) != 1:
         raise MeasureError(f"expected one SearchStart edge, found {len(starts)}")
-    dones = [t for t in dones if t > starts[0]]
-    if not dones:
-        raise MeasureError("the search never raised Done")
-    done = dones[0]
+
+    # The pulses are timed at the code the search kept, whether or not its verification hop
+    # raised Done; the system bench judges Done.
+    end = starts[0] + SEARCH_CLOCKS * CLOCK_PERIOD
+    dones = [t for t in dones if starts[0] < t <= end]
+
+    if any(starts[0] < t <= end for t in falling("v(selecthigh)") + rising("v(selecthigh)")):
+        raise MeasureError("SelectHigh moved during the search")
 
     # pulses after the search
-    falls = [t for t in falling("v(selecthigh)") if t > done]
-    rises = [t for t in rising("v(selecthigh)") if t > done]
+    falls = [t for t in falling("v(selecthigh)") if t > end]
+    rises = [t for t in rising("v(selecthigh)") if t > end]
     if len(falls) < 2 or not rises or rises[-1] < falls[-1]:
         raise MeasureError("the select pulses after the search are missing")
     fires, armed = rising("v(xdut.xcore.dgate)"), rising("v(xdut.xcore.xhop.armed)")
 
-    result = {"code": word(int(value_at(time, data[f"v(dropcode{bit})"], time[-1]) > half) for bit in (3, 2, 1, 0)),
+    result = {"search_done": int(bool(dones)),
+              "code": word(int(value_at(time, data[f"v(dropcode{bit})"], time[-1]) > half) for bit in (3, 2, 1, 0)),
               "lowest_v": lowest(time, vddint, falls[0], time[-1])}
     counts, short_counts, long_counts, settles, befores = [], [], [], [], []
     late = None

@@ -6,12 +6,13 @@ ducdrop up-hop bench: dropper search, then a down-hop and an up-hop at 2 mA
 .include netlist/ducdrop.spice
 .model search_cosim d_cosim simulation="$ROOT/build/rtl/search_cosim.so"
 
-.param iload=100u acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0
+.param iload=1m acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0
 .include benches/stimulus.spice
 
-* Search at 0.1 mA, as in production. The load then ramps to 2 mA from 14 to 16 us
-* and VDDINT settles at 1.2 V for 10 us before the hops.
-iextra   vddint     0        pwl(0 0 14u 0 16u 1.9m)
+* As in production, the output trim is set from a tester reading at 1 mA and the
+* search then runs at 0.1 mA. Once the search is done, the load ramps to 2 mA from
+* 16 to 18 us and VDDINT settles at 1.2 V for 8 us before the hops.
+iextra   vddint     0        pwl(0 0 16u 0 18u 1.9m)
 
 * down-hop at 26 us, up-hop at 30 us
 vsel     sel_src    0        pwl(0 {vdd} 26u {vdd} 26.0001u 0 30u 0 30.0001u {vdd})
@@ -20,10 +21,39 @@ vstart   start_src  0        pwl(0 0 1.2u 0 1.2001u {vdd})
 rstart   start_src  searchstart 1k
 
 .control
+* tester reading at 10000, 1 mA, 1.2 V
+op
+let reading = v(vddint)
+let steps = floor((1 - reading/1.2)/0.0028 + 0.5)
+let code = 16 + steps
+if code > 31
+  let code = 31
+end
+if code < 0
+  let code = 0
+end
+set code = $&code
+echo "reading_v = $&reading"
+echo "word = $code"
+
+* word to trim pins
+let rest = $code
+foreach bit 4 3 2 1 0
+  let weight = 2^$bit
+  let value = floor(rest/weight)
+  let rest = rest - value*weight
+  alterparam tr$bit = $&value
+end
+
+* During the operating point the co-simulated logic sees only its reset held low at
+* time zero, so the transient below starts it from the state of a fresh run.
+alterparam iload = 100u
+reset
+
 set wr_singlescale
 set wr_vecnames
 save v(vddint) v(selecthigh) v(searchstart) v(done) v(xdut.xcore.xldo.gate) v(vdd)
-tran 5n 31u
+tran 10n 31u
 wrdata uphop.dat v(vddint) v(selecthigh) v(searchstart) v(done) v(xdut.xcore.xldo.gate) v(vdd)
 .endc
 

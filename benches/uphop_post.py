@@ -13,6 +13,7 @@ COLUMNS = ["v(vddint)", "v(selecthigh)", "v(searchstart)", "v(done)", "v(xdut.xc
 BAND_LOW, BAND_HIGH = 0.885, 0.915
 REACH = 1.185
 QUIET = 200e-9
+SEARCH_CLOCKS, CLOCK_PERIOD = 14, 1e-6
 
 
 def figures(data):
@@ -21,11 +22,16 @@ def figures(data):
     starts = crossings(time, data["v(searchstart)"], half, +1)
     if len(starts) != 1:
         raise MeasureError(f"expected one SearchStart edge, found {len(starts)}")
-    dones = [t for t in crossings(time, data["v(done)"], half, +1) if t > starts[0]]
-    if not dones:
-        raise MeasureError("the search never raised Done")
-    falls = [t for t in crossings(time, data["v(selecthigh)"], half, -1) if t > dones[0]]
-    rises = [t for t in crossings(time, data["v(selecthigh)"], half, +1) if t > dones[0]]
+
+    # The hops are timed at the code the search kept, whether or not its verification hop
+    # raised Done; the system bench judges Done.
+    end = starts[0] + SEARCH_CLOCKS * CLOCK_PERIOD
+    dones = [t for t in crossings(time, data["v(done)"], half, +1) if starts[0] < t <= end]
+    edges = crossings(time, data["v(selecthigh)"], half, -1) + crossings(time, data["v(selecthigh)"], half, +1)
+    if any(starts[0] < t <= end for t in edges):
+        raise MeasureError("SelectHigh moved during the search")
+    falls = [t for t in crossings(time, data["v(selecthigh)"], half, -1) if t > end]
+    rises = [t for t in crossings(time, data["v(selecthigh)"], half, +1) if t > end]
     if len(falls) != 1 or len(rises) != 1 or rises[0] < falls[0]:
         raise MeasureError("expected one down-hop and then one up-hop after the search")
     fall, rise = falls[0], rises[0]
@@ -35,6 +41,7 @@ def figures(data):
     if not reached:
         raise MeasureError(f"VDDINT never reached {REACH} V after the up-hop")
     return {
+        "search_done": int(bool(dones)),
         "downhop_settle_ns": ((rise - fall) if settle is None else settle) * 1e9,
         "downhop_landing_v": lowest(time, vddint, fall, fall + 20e-9),
         "low_before_v": mean(time, vddint, rise - QUIET, rise),

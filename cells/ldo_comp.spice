@@ -10,10 +10,10 @@
 * with it. An up-hop winds the active Cc by 15 to 40 mV, and at 0.1 mA that
 * held VDDINT above the band for 600 ns after a following down-hop.
 xrc    out    comp   vss            rppd         w=1u     l=93.14u    $ 24 kOhm, gain 0.6 above the lag zero
-xcch   comph  vin                   cap_cmim     w=115.5u l=115.5u    $ 20 pF, lag zero at 330 kHz
-xccl   compl  vin                   cap_cmim     w=115.5u l=115.5u    $ 20 pF, lag zero at 330 kHz
-xswh   comp   onh    comph  vss     sg13_hv_nmos w=8u     l=0.45u ng=2 $ 1 kOhm, pole with Cc above 8 MHz
-xswl   comp   onl    compl  vss     sg13_hv_nmos w=8u     l=0.45u ng=2 $ 1 kOhm, pole with Cc above 8 MHz
+xcch   comph  vin                   cap_cmim     w=81.65u l=81.65u    $ 10 pF, lag zero at 660 kHz; 20 pF slewed too slowly at power-up
+xccl   compl  vin                   cap_cmim     w=81.65u l=81.65u    $ 10 pF, lag zero at 660 kHz
+xswh   comp   onh    comph  vss     sg13_hv_nmos w=8u     l=0.45u ng=2 $ 1 kOhm, pole with Cc above 16 MHz
+xswl   comp   onl    compl  vss     sg13_hv_nmos w=8u     l=0.45u ng=2 $ 1 kOhm, pole with Cc above 16 MHz
 
 * half-size dummies take back the channel charge of each switch
 xdmh   comph  onl    comph  vss     sg13_hv_nmos w=4u     l=0.45u ng=1
@@ -30,12 +30,13 @@ xdmo   out    shortb out    vss     sg13_hv_nmos w=4u     l=0.45u ng=1
 * on the held Cc moves VDDINT by about 25 mV a microsecond.
 xrtrk  comph  trk    vss            rppd         w=0.5u   l=97.2u     $ 50 kOhm
 xmtrk  trk    track  compl  vss     sg13_hv_nmos w=0.5u   l=0.45u ng=1 $ switch only
+xmtrkp trk    trackb compl  vin     sg13_hv_pmos w=1u     l=0.45u ng=1 $ passes the idle Cc when VIN has lifted it at power-up
 
 xmthc  thc    selectb vin   vin     sg13_hv_pmos w=0.3u   l=20u   ng=1 $ weak charge, about 2 us at typical
-xcth   thc    vss                   cap_cmim     w=18.3u  l=18.3u     $ 0.5 pF
+xcth   thc    vin                   cap_cmim     w=18.3u  l=18.3u     $ 0.5 pF to VIN, so tracking is on at power-up
 xmthr  thc    selectb vss   vss     sg13_hv_nmos w=0.5u   l=0.45u ng=1 $ fast reset
 xmtlc  tlc    select  vin   vin     sg13_hv_pmos w=0.3u   l=20u   ng=1 $ weak charge, about 2 us at typical
-xctl   tlc    vss                   cap_cmim     w=18.3u  l=18.3u     $ 0.5 pF
+xctl   tlc    vin                   cap_cmim     w=18.3u  l=18.3u     $ 0.5 pF to VIN, so tracking is on at power-up
 xmtlr  tlc    select  vss   vss     sg13_hv_nmos w=0.5u   l=0.45u ng=1 $ fast reset
 xmthin hdoneb thc     vss   vss     sg13_hv_nmos w=0.5u   l=2u    ng=1 $ long L against crowbar current on the slow ramp
 xmthip hdoneb thc     vin   vin     sg13_hv_pmos w=0.5u   l=2u    ng=1 $ long L against crowbar current on the slow ramp
@@ -45,6 +46,8 @@ xmtkn1 track  hdoneb  tk_s  vss     sg13_hv_nmos w=0.5u   l=0.45u ng=1 $ NAND of
 xmtkn2 tk_s   ldoneb  vss   vss     sg13_hv_nmos w=0.5u   l=0.45u ng=1
 xmtkp1 track  hdoneb  vin   vin     sg13_hv_pmos w=0.5u   l=0.45u ng=1
 xmtkp2 track  ldoneb  vin   vin     sg13_hv_pmos w=0.5u   l=0.45u ng=1
+xmtbn  trackb track   vss   vss     sg13_hv_nmos w=0.5u   l=0.45u ng=1
+xmtbp  trackb track   vin   vin     sg13_hv_pmos w=1u     l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
 * Cc selection, make before break
@@ -82,14 +85,17 @@ xmolp2 onl    highd   vss   vss     sg13_hv_nmos w=0.5u   l=0.45u ng=1
 * ----------------------------------------------------------------------------
 * Hop window
 * ----------------------------------------------------------------------------
-* For about 12 ns after each fall of the level, out is tied to comp. The
+* For about 27 ns after each fall of the level, out is tied to comp. The
 * dropper swings VDDINT by 0.3 V in a few ns, which pulls the pass gate down
 * through its Cgd, and the follower input with it. Held by Cc, the follower
 * input stays put and the follower restores the pass gate in a few ns, where
-* through Rc alone it took 30 ns at 2 mA.
+* through Rc alone it took 30 ns at 2 mA. A fall served while VDDINT still
+* overshoots an up-hop leaves the OTA pushing the pass off for about 25 ns at
+* ss and -20 C; through Rc that sagged VDDINT to 0.883 V, so the tie lasts
+* until the OTA has recovered.
 xmwchg wchg   select  vin   vin     sg13_hv_pmos w=1u     l=0.45u ng=1 $ charge switch, rppd sets the slope
-xrwin  wchg   wcap    vss           rppd         w=0.5u   l=116u      $ 60 kOhm with 0.2 pF, 12 ns
-xcwin  wcap   vss                   cap_cmim     w=11.55u l=11.55u    $ 0.2 pF
+xrwin  wchg   wcap    vss           rppd         w=0.5u   l=116u      $ 60 kOhm with 0.45 pF, 27 ns
+xcwin  wcap   vss                   cap_cmim     w=17.3u  l=17.3u     $ 0.45 pF
 xmwrst wcap   select  vss   vss     sg13_hv_nmos w=1u     l=0.45u ng=1 $ fast reset
 xmwin1 wendb  wcap    vss   vss     sg13_hv_nmos w=0.5u   l=1u    ng=1 $ long L against crowbar current on the slow ramp
 xmwip1 wendb  wcap    vin   vin     sg13_hv_pmos w=1u     l=1u    ng=1 $ long L against crowbar current on the slow ramp

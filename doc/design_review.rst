@@ -256,7 +256,8 @@ results/signoff_corners_closed.md.
      - Breaks the down-hop in ordinary use.
      - Three causes, each mended. The up-hop winds Cc up, so each level now keeps its own Cc (E1). The dropper's
        0.3 V swing pulls the pass gate down through its Cgd, and the follower input with it, so the OTA output
-       is tied to Cc for 12 ns after each level fall (E2) and a dropper replica returns the gate charge (E3).
+       is tied to Cc for about 27 ns after each level fall (E2, E11) and a dropper replica returns the gate
+       charge (E3).
        At the larger VDS of the 0.9 V level the pass gives 2 to 4.7 % more current, so a section of the pass
        is switched off there (E4). A fall that waits for the armed timer keeps the 1.2 V level until it is
        served (E5, E6).
@@ -311,7 +312,7 @@ The fixes of section 5 changed the architecture. The table gives each change wit
    * - E1
      - A down-hop 150 to 600 ns after an up-hop at 0.1 mA found Cc 15 mV below its settled value.
      - Breaks the down-hop (F1).
-     - ldo_comp keeps one 20 pF Cc for each level, selected make before break from a latch on the two fast
+     - ldo_comp keeps one 10 pF Cc for each level, selected make before break from a latch on the two fast
        edges of the level shifter. The idle Cc follows the active one through 50 kOhm only once a level has
        been held for about 2 us, so a load change reaches the other level while the wind-up of a short visit
        does not.
@@ -320,8 +321,8 @@ The fixes of section 5 changed the architecture. The table gives each change wit
      - The Cgd kick of the dropper's swing moved the follower input through the follower's Cgs, and the input
        recovered through Rc over 30 ns at 2 mA.
      - Breaks the 2 mA down-hop (F1).
-     - For about 12 ns after each fall of the level, ldo_comp ties the OTA output to the active Cc through a
-       switch with half-size dummies.
+     - For about 12 ns (27 ns since E11) after each fall of the level, ldo_comp ties the OTA output to the
+       active Cc through a switch with half-size dummies.
      - uphop_downhop_settle at every corner.
    * - E3
      - With the follower input held, the pass gate still dipped about 23 mV and recovered over 15 ns through
@@ -363,3 +364,103 @@ The fixes of section 5 changed the architecture. The table gives each change wit
      - Loads and mirrors at 4 um by 0.13 um, a larger output inverter and smaller NOR pull-ups; rails spaced so
        that nets swinging in opposite directions are not neighbours.
      - comparator_delay in signoff/thr_comp.toml.
+   * - E9
+     - With 20 pF a level, start-up settled in 13.2 to 17.7 us. The idle Cc's plate rose with VIN at power-up,
+       and once tracking began it pulled the pass gate toward VIN.
+     - Breaks startup_settle (10 us).
+     - Tracking runs from power-up (timer capacitors to VIN, a PMOS beside the NMOS of the tracking switch), and
+       each level's Cc is 10 pF, so the OTA slews half the charge. Rc stays at 24 kOhm.
+     - startup_settle and phase_margin at every corner.
+   * - E10
+     - The verification hop repeats the last kept trial. At slow_cold code 0111 lands 0.2 mV above the low flag,
+       so its trial passes and its verification, made after three deeper hops, trips. The up-hop and
+       select-pulse benches then see no Done, while the system bench, whose hops follow another history, does.
+     - A part whose kept code lands within a fraction of a mV of the flag may fail its search.
+     - Not mended. A retry one code higher, or a kept margin of one code, would change the search that the
+       specification sets. Listed in signoff/pending. The up-hop and select-pulse benches time their hops
+       at the kept code whether or not Done rose, and print search_done.
+     - function and function_typical (system bench) at every corner.
+   * - E11
+     - At the crossing ss, -20 C, VDD 1.08 V, VIN 1.98 V (slow passives), a 100 ns select pulse was served while
+       VDDINT still overshot its up-hop at 1.26 V. The OTA came out of the hop window still pushing the pass off,
+       and VDDINT sagged to 0.883 V: back in the band only 40.3 ns after the served fall.
+     - Breaks select_pulses_settle (20 ns) at a crossing.
+     - The hop window lasts about 27 ns (0.45 pF in place of 0.2 pF), until the OTA has recovered: 6.7 ns and
+       0.893 V lowest in the same case.
+     - select_pulses_settle at every corner and at the four crossings of section 7.
+
+7. Crossings
+============
+
+The specification asks for the crossings that the ranges allow before the corners count as closed. Each bench
+below was run once at four crossings with ``signoff sim`` on a copy of the configuration that adds them as
+corners (``--samples 0``), outside CI, on 2026-12-22. The select-pulse, up-hop and system runs were made with the circuits of the commit
+that adds this section; the others were made just before E11, on circuits that differ only in the hop window's
+timer capacitor, which acts only after a fall of the level. The crossings are:
+ss_bcs is ss, -20 C, VDD 1.08 V, VIN 1.62 V with fast passives; ff_low is ff, 85 C, VDD 1.08 V, VIN 1.62 V
+with fast passives; ff_wcs is ff, 85 C, VDD 1.32 V, VIN 1.98 V with slow passives; ss_198 is ss, -20 C,
+VDD 1.08 V, VIN 1.98 V with slow passives. The drawn blocks ran from their extraction, both in their own
+benches and in the macro's. Figures are given in that order of crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 44 28
+
+   * - Block
+     - Bench
+     - Figures at ss_bcs, ff_low, ff_wcs, ss_198
+     - Held or mended
+   * - thr_comp
+     - thr_comp
+     - delay 0.817, 0.403, 0.206, 0.817 ns (0.461 ns at typical)
+     - Held: the 0.5 ns budget is set at typical; the slow crossings equal slow_cold, and the macro's
+       down-hop rows below hold there.
+   * - thr_string
+     - thr_string
+     - lag 36.5, 41.9, 22.5, 19.9 ps (at most 50)
+     - Held.
+   * - dropper
+     - dropper
+     - 12.63, 18.67, 29.25, 12.63 mA at 0.9 V (at least 12)
+     - Held.
+   * - drop_driver
+     - drop_driver
+     - delay 0.145, 0.095, 0.072, 0.145 ns (at most 0.15)
+     - Held.
+   * - whole macro
+     - system
+     - function 1 at each; down-hop 4.62, 3.09, 2.50, 5.72 ns; undershoot 4.8, 7.5, 8.5, 7.4 mV
+     - Held.
+   * - regulator
+     - loop
+     - phase margin 54.9, 59.7, 62.4, 61.8 deg
+     - Held.
+   * - regulator
+     - startup (VIN 1.62 and 1.98 V at each)
+     - settle 5.66, 3.82, 5.52, 7.01 us; peak at most 1.216 V; follower VSD at most 1.314 V and oxide at most
+       1.138 V
+     - Held. A first run with ``xtrtol=7`` stopped at ss_bcs and VIN 1.98 V (Design failures, section 6);
+       ``xtrtol`` was removed.
+   * - regulator
+     - accuracy
+     - 0.401, 0.047, 0.070, 0.113 %
+     - Held.
+   * - regulator
+     - iq
+     - 165.2, 181.8, 146.7, 133.6 uA
+     - The specification states 180 uA at typical only; ff_low is listed in signoff/pending beside fast_hot.
+   * - regulator
+     - psrr (stretch)
+     - 13.9, 24.4, 28.5, 27.7 dB
+     - Missed as at the corners; the stretch row is listed in signoff/pending.
+   * - hop path and regulator
+     - uphop
+     - 2 mA up-hop 65.3, 56.0, 60.5, 58.9 ns; 2 mA down-hop in the band after 5.17, 3.48, 2.62, 6.13 ns
+     - Held.
+   * - hop path and regulator
+     - select_pulses
+     - longest time back in the band after a served fall 6.71, 4.59, 3.53, 8.18 ns (at most 20); lowest 0.892,
+       0.887, 0.888, 0.890 V; 90 ns pulse below 0.915 V after 32.2, 20.9, 70.8, 86.3 ns; no activation after
+       2 ns and one after each longer pulse at each; up-hop at 0.1 mA within 1.5 % after 651, 739, 992, 879 ns
+     - Mended: the first run gave 40.3 ns at ss_198 (E11). The up-hop at 0.1 mA is missed as at the corners
+       (F2), a stretch row listed in signoff/pending.

@@ -43,6 +43,7 @@ def drop_to_band(top):
 
 def test_pulses_known_answer(tmp_path):
     result = pulses(tmp_path)
+    assert result["search_done"] == 1
     assert result["code"] == 6
     assert result["activations"] == 1
     assert result["activations_short"] == 0
@@ -92,9 +93,20 @@ def test_uphop_overshoot_counts_until_it_returns(tmp_path):
     assert pulses(tmp_path, overshoot=True)["uphop_settle_ns"] == pytest.approx(465, abs=0.5)
 
 
+def test_search_without_done_or_with_a_late_done(tmp_path):
+    # the pulses are still timed at the kept code; a Done after 14 clocks does not count
+    missing = pulses(tmp_path, done_at=None)
+    late = pulses(tmp_path, done_at=15.5e-6)
+    assert missing["search_done"] == 0
+    assert late["search_done"] == 0
+    assert missing["settle_ns"] == pytest.approx(drop_to_band(1.2), abs=0.05)
+
+
 def test_pulses_without_search_or_glitch_fail(tmp_path):
-    with pytest.raises(measure.MeasureError, match="Done"):
-        pulses(tmp_path, done_at=None)
+    with pytest.raises(measure.MeasureError, match="SearchStart"):
+        pulses(tmp_path, start_at=None)
+    with pytest.raises(measure.MeasureError, match="during the search"):
+        pulses(tmp_path, start_at=3e-6)
     with pytest.raises(measure.MeasureError, match="glitch"):
         pulses(tmp_path, pulse_list=pulses_record.PULSES[1:])
     with pytest.raises(measure.MeasureError, match="90 ns"):
@@ -124,7 +136,11 @@ def test_uphop_excursion_after_the_landing(tmp_path):
 def test_uphop_bad_records_fail(tmp_path):
     with pytest.raises(measure.MeasureError, match="1.185"):
         uphop(tmp_path, reach=False)
-    with pytest.raises(measure.MeasureError, match="Done"):
-        uphop(tmp_path, done_at=None)
+    with pytest.raises(measure.MeasureError, match="SearchStart"):
+        uphop(tmp_path, start_at=None)
+    with pytest.raises(measure.MeasureError, match="during the search"):
+        uphop(tmp_path, start_at=4e-6)
+    assert uphop(tmp_path, done_at=None)["search_done"] == 0
+    assert uphop(tmp_path)["search_done"] == 1
     assert uphop_post.main(["uphop_post.py", os.path.join(HERE, "cases", "missing_column.dat")]) == 1
     assert select_pulses_post.main(["select_pulses_post.py", os.path.join(HERE, "cases", "garbled_row.dat")]) == 1

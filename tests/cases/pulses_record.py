@@ -21,7 +21,7 @@ def text(signals, step=2e-9, end=END):
     return "\n".join(lines) + "\n"
 
 
-def pulses(done_at=13.5e-6, fire_short=False, skip=None, twice=None, excursion=None, before=None,
+def pulses(done_at=13.5e-6, start_at=1.2e-6, fire_short=False, skip=None, twice=None, excursion=None, before=None,
            overshoot=False, pulse_list=PULSES):
     """Select-pulse bench record. skip and twice name a pulse index (0 is the first fall) that fires
     not at all or twice; excursion is (index, peak) for VDDINT leaving the band 30 ns after the serve;
@@ -63,7 +63,7 @@ def pulses(done_at=13.5e-6, fire_short=False, skip=None, twice=None, excursion=N
     signals = {
         "v(vddint)": vddint,
         "v(selecthigh)": logic(select, start_high=True),
-        "v(searchstart)": logic([1.2e-6]),
+        "v(searchstart)": logic([start_at] if start_at else []),
         "v(done)": logic([done_at] if done_at else []),
         "v(dropcode3)": [(0.0, 0.0)], "v(dropcode2)": [(0.0, VDD)],
         "v(dropcode1)": [(0.0, VDD)], "v(dropcode0)": [(0.0, 0.0)],
@@ -74,7 +74,7 @@ def pulses(done_at=13.5e-6, fire_short=False, skip=None, twice=None, excursion=N
     return text(signals)
 
 
-def uphop(fall=17e-6, rise=21e-6, landing=0.898, excursion=None, reach=True, done_at=13.5e-6):
+def uphop(fall=17e-6, rise=21e-6, landing=0.898, excursion=None, reach=True, done_at=13.5e-6, start_at=1.2e-6):
     """Up-hop bench record: a down-hop at 2 mA, then an up-hop over 50 ns to 1.2 V."""
     vddint = [(0.0, 1.2), (fall, 1.2), (fall + 3e-9, landing)]
     if excursion:
@@ -83,7 +83,7 @@ def uphop(fall=17e-6, rise=21e-6, landing=0.898, excursion=None, reach=True, don
     signals = {
         "v(vddint)": vddint,
         "v(selecthigh)": logic([fall, rise], start_high=True),
-        "v(searchstart)": logic([1.2e-6]),
+        "v(searchstart)": logic([start_at] if start_at else []),
         "v(done)": logic([done_at] if done_at else []),
         "v(xdut.xcore.xldo.gate)": [(0.0, 1.03), (rise, 1.03), (rise + 5e-9, 0.95), (rise + 60e-9, 1.03)],
         "v(vdd)": [(0.0, VDD)],
