@@ -168,31 +168,37 @@ covered by the run named.
 3. CPU time
 ===========
 
-R10 asks for the typical system run to be timed and the CI budget redone from it. The run below was timed
-with ``/usr/bin/time signoff sim signoff/ducdrop.toml system --corner typical --samples 0`` on 2026-12-21, with
-the circuits of commit a54d379, and the whole sign-off run with ``time signoff run signoff/ducdrop.toml`` on the
-same circuits.
+R10 asks for the typical system run to be timed and the CI budget redone from it. The first cut was timed with
+``/usr/bin/time signoff sim signoff/ducdrop.toml system --corner typical --samples 0`` on 2026-12-21, with the
+circuits of commit a54d379, and the whole sign-off run with ``time signoff run signoff/ducdrop.toml`` on the
+same circuits. The run with the corners closed was timed with ``time signoff run signoff/ducdrop.toml`` on
+2026-12-22, with the circuits of commit 15f138b (results/signoff_corners_closed.md).
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 40 20 20 20
 
    * - Item
      - Plan
-     - Measured
+     - First cut
+     - Corners closed
    * - One system run at typical (22.5 us, six down-hops, one ngspice thread)
      - at most 3 CPU-minutes
      - 1.44 CPU-minutes
-   * - System runs in sign-off (3 corners and 10 mismatch samples)
-     - about 40 CPU-minutes
-     - about 19 CPU-minutes
-   * - Whole ``signoff run``, every bench, corner, sample and the planted fault
+     - not timed alone
+   * - Whole ``signoff run``, every bench, corner, sample and the planted faults
      - at most 110 CPU-minutes
      - 31.2 CPU-minutes, 5.7 minutes on 8 cores
+     - 93.7 CPU-minutes, 15.4 minutes on 8 cores
 
-On 2 cores the whole run is expected to take about 16 minutes. The transients start from an operating point and
-use no small maximum step: the system run steps at most 10 ns and takes its breakpoints from the clock and select
-edges.
+The benches added since the first cut (select pulses, up-hop, 1 mA loop cases, start-up at two VIN values,
+offsets over 10 samples) and the trim taken before each search made the run three times longer. The longest
+single runs, the select-pulse bench (about 5 minutes a corner) and the up-hop bench (about 3), are listed first
+so that they overlap the mismatch samples. The co-simulated search makes ngspice lower its truncation tolerance
+from 7 to 1 for the whole circuit; raising it back with ``xtrtol=7`` cut the time of those benches by about 40 %
+(select pulses 3.1 in place of 5.1 minutes) but stopped two runs at regenerative edges (Design failures, section
+6), so the sign-off keeps ngspice's own value. The transients start from an operating point and use no small
+maximum step: the system run steps at most 10 ns and takes its breakpoints from the clock and select edges.
 
 4. Second review of the plan
 ============================
@@ -394,13 +400,13 @@ The fixes of section 5 changed the architecture. The table gives each change wit
 
 The specification asks for the crossings that the ranges allow before the corners count as closed. Each bench
 below was run once at four crossings with ``signoff sim`` on a copy of the configuration that adds them as
-corners (``--samples 0``), outside CI, on 2026-12-22. The select-pulse, up-hop and system runs were made with the circuits of the commit
-that adds this section; the others were made just before E11, on circuits that differ only in the hop window's
-timer capacitor, which acts only after a fall of the level. The crossings are:
-ss_bcs is ss, -20 C, VDD 1.08 V, VIN 1.62 V with fast passives; ff_low is ff, 85 C, VDD 1.08 V, VIN 1.62 V
-with fast passives; ff_wcs is ff, 85 C, VDD 1.32 V, VIN 1.98 V with slow passives; ss_198 is ss, -20 C,
-VDD 1.08 V, VIN 1.98 V with slow passives. The drawn blocks ran from their extraction, both in their own
-benches and in the macro's. Figures are given in that order of crossings.
+corners (``--samples 0``), outside CI, on 2026-12-22. The select-pulse, up-hop and system runs were made with
+the circuits of commit 15f138b; the others were made just before E11, on circuits that differ only in the hop
+window's timer capacitor, which acts only after a fall of the level. The crossings are: ss_bcs is ss, -20 C, VDD
+1.08 V, VIN 1.62 V with fast passives; ff_low is ff, 85 C, VDD 1.08 V, VIN 1.62 V with fast passives; ff_wcs is
+ff, 85 C, VDD 1.32 V, VIN 1.98 V with slow passives; ss_198 is ss, -20 C, VDD 1.08 V, VIN 1.98 V with slow
+passives. The drawn blocks ran from their extraction, both in their own benches and in the macro's. Figures are
+given in that order of crossings.
 
 .. list-table::
    :header-rows: 1
