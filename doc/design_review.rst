@@ -272,9 +272,11 @@ results/signoff_corners_closed.md.
    * - F2
      - Up-hops at 0.1 mA overshoot to 1.234 to 1.249 V and stay above 1.218 V for about 0.7 us.
      - No row covers it.
-     - Not mended. The per-level Cc keeps the wind-up of an up-hop from reaching the next down-hop, but the
-       up-hop itself still winds its own Cc.
-     - uphop_settle_light, a stretch row (at most 300 ns), which is missed and listed in signoff/pending.
+     - Not mended after three attempts (Design failures, section 4). The per-level Cc keeps the wind-up of an
+       up-hop from reaching the next down-hop, but after the up-hop the OTA slews the pass gate back through
+       Cc at about 0.17 V a microsecond, so VDDINT falls from its peak at about 0.1 V a microsecond.
+     - uphop_settle_light, a stretch row (at most 300 ns): 717 to 893 ns at the corners, 651 to 992 ns at the
+       crossings; missed and listed in signoff/pending.
    * - F3
      - Mismatch samples of the system bench kept the trim word 10000, so their 0.9 V level sat -2.6 to
        +8.1 mV off, and one down-hop took 348.7 ns.
