@@ -141,3 +141,26 @@ def word(bits):
     for bit in bits:
         value = 2 * value + bit
     return value
+
+
+# ----------------------------------------------------------------------------
+# Search
+# ----------------------------------------------------------------------------
+
+SEARCH_CLOCKS, CLOCK_PERIOD = 14, 1e-6
+
+
+def search_end(data, half):
+    """End of the dropper search, 14 clocks after its one SearchStart edge, and 1 if Done rose
+    within it. Benches that time hops after the search use the code it kept whether or not Done
+    rose; SelectHigh must stay put meanwhile."""
+    time = data["time"]
+    starts = crossings(time, data["v(searchstart)"], half, +1)
+    if len(starts) != 1:
+        raise MeasureError(f"expected one SearchStart edge, found {len(starts)}")
+    start, end = starts[0], starts[0] + SEARCH_CLOCKS * CLOCK_PERIOD
+    edges = crossings(time, data["v(selecthigh)"], half, -1) + crossings(time, data["v(selecthigh)"], half, +1)
+    if any(start < t <= end for t in edges):
+        raise MeasureError("SelectHigh moved during the search")
+    done = any(start < t <= end for t in crossings(time, data["v(done)"], half, +1))
+    return end, int(done)

@@ -6,7 +6,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, crossings, lowest, post, settle_time, value_at, word  # noqa: E402
+from measure import MeasureError, crossings, lowest, post, search_end, settle_time, value_at, word  # noqa: E402
 
 COLUMNS = ["v(vddint)", "v(selecthigh)", "v(searchstart)", "v(done)", "v(dropcode3)", "v(dropcode2)",
            "v(dropcode1)", "v(dropcode0)", "v(xdut.xcore.dgate)", "v(xdut.xcore.xhop.armed)", "v(vdd)"]
@@ -16,7 +16,6 @@ UPHOP_TARGET, UPHOP_TOLERANCE = 1.2, 0.015
 GLITCH = 5e-9
 LATE_PULSE = 90e-9
 LEAD = 2e-9
-SEARCH_CLOCKS, CLOCK_PERIOD = 14, 1e-6
 
 
 def figures(data):
@@ -25,18 +24,9 @@ def figures(data):
     rising = lambda name: crossings(time, data[name], half, +1)  # noqa: E731
     falling = lambda name: crossings(time, data[name], half, -1)  # noqa: E731
 
-    # search
-    starts, dones = rising("v(searchstart)"), rising("v(done)")
-    if len(starts) != 1:
-        raise MeasureError(f"expected one SearchStart edge, found {len(starts)}")
-
     # The pulses are timed at the code the search kept, whether or not its verification hop
     # raised Done; the system bench judges Done.
-    end = starts[0] + SEARCH_CLOCKS * CLOCK_PERIOD
-    dones = [t for t in dones if starts[0] < t <= end]
-
-    if any(starts[0] < t <= end for t in falling("v(selecthigh)") + rising("v(selecthigh)")):
-        raise MeasureError("SelectHigh moved during the search")
+    end, search_done = search_end(data, half)
 
     # pulses after the search
     falls = [t for t in falling("v(selecthigh)") if t > end]
@@ -45,7 +35,7 @@ def figures(data):
         raise MeasureError("the select pulses after the search are missing")
     fires, armed = rising("v(xdut.xcore.dgate)"), rising("v(xdut.xcore.xhop.armed)")
 
-    result = {"search_done": int(bool(dones)),
+    result = {"search_done": search_done,
               "code": word(int(value_at(time, data[f"v(dropcode{bit})"], time[-1]) > half) for bit in (3, 2, 1, 0)),
               "lowest_v": lowest(time, vddint, falls[0], time[-1])}
     counts, short_counts, long_counts, settles, befores = [], [], [], [], []

@@ -6,30 +6,22 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, crossings, highest, lowest, mean, post, settle_time, value_at  # noqa: E402
+from measure import MeasureError, crossings, highest, lowest, mean, post, search_end, settle_time, value_at  # noqa: E402
 
 COLUMNS = ["v(vddint)", "v(selecthigh)", "v(searchstart)", "v(done)", "v(xdut.xcore.xldo.gate)", "v(vdd)"]
 
 BAND_LOW, BAND_HIGH = 0.885, 0.915
 REACH = 1.185
 QUIET = 200e-9
-SEARCH_CLOCKS, CLOCK_PERIOD = 14, 1e-6
 
 
 def figures(data):
     time, vddint = data["time"], data["v(vddint)"]
     half = value_at(time, data["v(vdd)"], time[-1]) / 2
-    starts = crossings(time, data["v(searchstart)"], half, +1)
-    if len(starts) != 1:
-        raise MeasureError(f"expected one SearchStart edge, found {len(starts)}")
 
     # The hops are timed at the code the search kept, whether or not its verification hop
     # raised Done; the system bench judges Done.
-    end = starts[0] + SEARCH_CLOCKS * CLOCK_PERIOD
-    dones = [t for t in crossings(time, data["v(done)"], half, +1) if starts[0] < t <= end]
-    edges = crossings(time, data["v(selecthigh)"], half, -1) + crossings(time, data["v(selecthigh)"], half, +1)
-    if any(starts[0] < t <= end for t in edges):
-        raise MeasureError("SelectHigh moved during the search")
+    end, search_done = search_end(data, half)
     falls = [t for t in crossings(time, data["v(selecthigh)"], half, -1) if t > end]
     rises = [t for t in crossings(time, data["v(selecthigh)"], half, +1) if t > end]
     if len(falls) != 1 or len(rises) != 1 or rises[0] < falls[0]:
@@ -41,7 +33,7 @@ def figures(data):
     if not reached:
         raise MeasureError(f"VDDINT never reached {REACH} V after the up-hop")
     return {
-        "search_done": int(bool(dones)),
+        "search_done": search_done,
         "downhop_settle_ns": ((rise - fall) if settle is None else settle) * 1e9,
         "downhop_landing_v": lowest(time, vddint, fall, fall + 20e-9),
         "low_before_v": mean(time, vddint, rise - QUIET, rise),
