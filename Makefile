@@ -2,13 +2,13 @@
 # Makefile  build, typical-corner benches and tests of ducdrop
 # ============================================================================
 
-BENCHES := system uphop accuracy loop startup iq psrr select_pulses crosstemp flag_offset ota_offset
+BENCHES := system uphop accuracy loop startup iq psrr select_pulses crosstemp flag_offset ota_offset load_step
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 DRAWN   := dropper drop_driver thr_string thr_comp
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all check test layout pictures $(BENCHES)
+.PHONY: all check test layout pictures curves flow model-mc $(BENCHES)
 
 all: rtl layout
 
@@ -27,10 +27,22 @@ pictures: $(DRAWN:%=doc/layout_%.png)
 doc/layout_%.png: build/gds/%.gds layout/picture.py
 	$(KLAYOUT) -r layout/picture.py -rd gds=$< -rd output=$@
 
+# datasheet curves from the last sign-off run of the macro
+curves:
+	python3 doc/curves.py --run build/signoff/ducdrop --out doc
+
+# search logic through the stock OpenROAD flow, into build/flow
+flow:
+	flow/run.sh
+
 # one bench at typical
 # Two cores at most, because a bench with mismatch rows starts all its samples at once.
 $(BENCHES): all
 	signoff sim signoff/ducdrop.toml $@ --corner typical -j 2
+
+# the model's search over 1000 offset draws, recorded in results/; not part of CI
+model-mc:
+	python3 benches/model_mc.py --draws 1000 --jobs 2
 
 # the project's own tests
 check:

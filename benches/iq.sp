@@ -1,6 +1,6 @@
-ducdrop quiescent bench: 0.9 V level after a hop, 0.1 mA
+ducdrop quiescent bench: 1.2 V level armed, then 0.9 V level after a hop, 0.1 mA
 * ============================================================================
-* iq.sp  supply current at the 0.9 V level, comparators off
+* iq.sp  supply current at both levels, comparators off at 0.9 V
 * ============================================================================
 
 .include netlist/ducdrop.spice
@@ -24,5 +24,16 @@ rstart 0 searchstart 1k
 .meas tran i_out avg i(vout) from=6u to=10u
 .meas tran level_v avg v(vddint) from=6u to=10u
 .meas tran iq_ua param='(-i_vin - i_vdd - i_out)*1e6'
+.meas tran vin_ua param='-i_vin*1e6'
+.meas tran vdd_ua param='-i_vdd*1e6'
+
+* 1.2 V level with the threshold comparator armed, before the hop
+.meas tran i_vin_high avg i(vvin) from=1u to=1.9u
+.meas tran i_vdd_high avg i(vvdd) from=1u to=1.9u
+.meas tran i_out_high avg i(vout) from=1u to=1.9u
+.meas tran level_high_v avg v(vddint) from=1u to=1.9u
+.meas tran iq_high_ua param='(-i_vin_high - i_vdd_high - i_out_high)*1e6'
+.meas tran vin_high_ua param='-i_vin_high*1e6'
+.meas tran vdd_high_ua param='-i_vdd_high*1e6'
 
 .end

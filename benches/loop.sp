@@ -84,6 +84,8 @@ set pm_worst = 1000
 set fc_low = 1e12
 set fc_high = 0
 set failed = 0
+set wr_singlescale
+set wr_vecnames
 
 foreach level 1 0
   if $level = 1
@@ -140,6 +142,7 @@ foreach level 1 0
     if $load = 0.1m
       set case = {$case}_0p1ma
     end
+    wrdata loop_{$case}.dat gain_db gain_deg
     echo pm_{$case}_deg = $&pm
     echo crossover_{$case}_mhz = $&fc_mhz
     if pm < $pm_worst

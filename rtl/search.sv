@@ -24,7 +24,8 @@ module search (
 
   logic [1:0] reset_sync;
   logic       resetn_synced;
-  logic [2:0] start_sync;
+  logic [1:0] start_sync;
+  logic       start_low;
   logic       start_rise;
   state_t     state;
   logic [3:0] kept;
@@ -52,14 +53,27 @@ module search (
   // Search sequence
   // ==========================================================================
 
-  assign start_rise = start_sync[1] & ~start_sync[2];
+  // The SearchStart synchroniser holds the pin inverted, so its zero reset
+  // value reads as high. It is cleared by ResetN itself rather than by the
+  // synchronised reset, so a rise made after ResetN is released is caught even
+  // while the rest of the logic is still held. A rise counts only after
+  // SearchStart has been seen low at an idle clock, so a level held through
+  // reset, or a rise while a search runs, starts nothing.
+  always_ff @(posedge clk or negedge resetn) begin
+    if (!resetn)
+      start_sync <= 2'b00;
+    else
+      start_sync <= {start_sync[0], ~searchstart};
+  end
+
+  assign start_rise = ~start_sync[1] & start_low;
 
   // flag_low and flag_high are not synchronised. They are launched by the
   // falling select of this block and settle about 950 ns before the edge
   // that captures them, so they are constrained as timed inputs.
   always_ff @(posedge clk or negedge resetn_synced) begin
     if (!resetn_synced) begin
-      start_sync <= 3'b000;
+      start_low  <= 1'b0;
       state      <= IDLE;
       kept       <= 4'b0000;
       probe      <= 4'b0000;
@@ -68,7 +82,7 @@ module search (
       done       <= 1'b0;
       searched   <= 1'b0;
     end else begin
-      start_sync <= {start_sync[1:0], searchstart};
+      start_low  <= (state == IDLE) & start_sync[1];
 
       case (state)
         IDLE:
