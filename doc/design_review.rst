@@ -472,3 +472,105 @@ given in that order of crossings.
        2 ns and one after each longer pulse at each; up-hop at 0.1 mA within 1.5 % after 651, 739, 992, 879 ns
      - Mended: the first run gave 40.3 ns at ss_198 (E11). The up-hop at 0.1 mA is missed as at the corners
        (F2), a stretch row listed in signoff/pending.
+
+8. Review with the model, the logic bench and the load step
+===========================================================
+
+The model, the logic's own bench and a load-step bench showed the cases below. The logic change is not an
+architecture change, but it is kept here with the load step because both change what a user of the macro may do.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - A SearchStart rise 12.2 clocks into a search, during its verification hop, started a second search two
+       clocks after the first ended. A SearchStart held high through a reset started a search once the reset
+       was released.
+     - A tester that holds or repeats SearchStart gets an extra search and another set of hops.
+     - The SearchStart synchroniser holds the pin inverted, is cleared by ResetN itself, and a rise counts only
+       after SearchStart has been seen low at an idle clock (Design failures, section 3).
+     - search_rtl, cases start_last_clock and start_held_in_reset, in logic_bench.
+   * - G2
+     - A load step from 0.1 to 2 mA in 10 ns at the 0.9 V level dips VDDINT by 379 to 394 mV at the three
+       corners, and the step back lifts it by 323 to 332 mV. VDDINT is back within 1.5 % of its level after 2.2
+       to 2.8 us.
+     - The specification gives the load range but no load-step row. A DSP that changes its load this fast
+       sees its supply leave any usable band.
+     - None in this design. The loop crosses over at 1 to 6 MHz, and against 200 pF a 1.9 mA step moves VDDINT
+       by about 1.9 mA / (2 pi 6 MHz 200 pF), 0.25 V, before the loop has answered; the pass device cannot sink
+       the release. A fix needs more decoupling on VDDINT, a much faster loop, or the dropper as a sink on a
+       load release. Listed in signoff/pending.
+     - load_step bench (printed rows load_step_droop, load_step_overshoot, load_step_settle and
+       load_step_release_settle) at every corner.
+   * - G3
+     - In the model's search over 1000 offset draws of the flag and threshold comparators, 13 runs ended without
+       Done. Each verification hop landed 0.09 to 0.82 mV below the low flag's level, while the trial of the
+       same code had passed.
+     - About 1.3 % of parts would need a second search or be rejected at trim.
+     - None yet. The verification hop repeats the last kept trial, so its result depends on hop history within
+       a fraction of a mV (the pending item verify_margin).
+     - make model-mc, recorded in results/model_search_mc.md.
+
+9. Planted faults
+=================
+
+Each planted fault is a patch in tests/faults/ that the sign-off applies to a copy of the project, and each must
+turn a passing row into a failing one. The list covers two circuit slips, one layout slip and one logic slip,
+as the specification asks, and one more circuit slip.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Fault
+     - Slip
+     - Row that must fail
+   * - crossed_flags
+     - the two undershoot flags crossed where us_comp is placed in the analog core
+     - function_typical
+   * - divider_ladder
+     - the upper MIM of each flag tap of ldo_divider left out
+     - function_typical
+   * - lag_resistor_slip
+     - the lag resistor of ldo_comp written with a tenth of its length (2.4 kOhm for 24 kOhm)
+     - phase_margin
+   * - string_out_detour
+     - the string's output taken round the resistor row on Metal1 in layout/thr_string.py
+     - string_tracking of the thr_string configuration
+   * - probe_bit_low
+     - the search's first trial bit one place low in rtl/search.sv
+     - logic_bench
+
+lag_resistor_slip is in a block that the model takes its regulator from. The model bench was run with and without
+it at typical (``signoff sim signoff/ducdrop.toml model --corner typical``, without it in the sign-off run of
+results/signoff_model_logic.md, with it on a patched copy of the project on 2026-12-22). The model's fit of the
+loop moves, and its up-hop slows by four fifths. The down-hop, which the dropper sets, barely moves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure (model, typical)
+     - without the fault
+     - with the fault
+   * - loop zero (LOOP_ZERO_NS)
+     - 446.5 ns
+     - 92.6 ns
+   * - loop integral gain (LOOP_GAIN_PER_NS)
+     - 8.30e-4 per ns
+     - 9.51e-4 per ns
+   * - up-hop at 2 mA to 1.185 V (uphop_ns)
+     - 67.5 ns
+     - 121.5 ns
+   * - down-hop (downhop_ns)
+     - 3.36 ns
+     - 3.36 ns
+
+With the fault the loop bench gives a phase margin of 26.0, 25.8 and 27.8 degrees at typical, slow_cold and
+fast_hot (a scratch run of the loop bench on the patched copy), against at least 50.

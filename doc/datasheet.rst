@@ -1,0 +1,720 @@
+=================
+ducdrop datasheet
+=================
+
+1. Design
+=========
+
+ducdrop is a hard macro for IHP SG13G2 that supplies a DSP domain, VDDINT, at 1.2 V or 0.9 V from VIN. A linear
+regulator holds each level. Its pass device can only source current, so a quick dropper, a large sg13_lv NMOS
+driven by a tapered inverter pair, pulls VDDINT from 1.2 V to 0.9 V in a few nanoseconds. A continuous-time
+comparator turns the dropper off at a threshold above 0.9 V, early enough that the delay through comparator and
+driver lands VDDINT between 0.870 V and 0.915 V. The threshold is one of 16 codes of a compensated rppd string,
+and the technique is the quick dropper of "VDD-Hopping Accelerators for On-Chip Power Supply Circuit to Achieve
+Nanosecond-Order Transient Time" (Onizuka et al., Section III).
+
+The code is trimmed on chip. A successive-approximation search clocked at 1 MHz fires trial hops and keeps the
+lowest code whose hop does not trip a StrongARM flag set 10 mV below the settled 0.9 V. The search is
+SystemVerilog mapped to sg13g2_stdcell; every other block is hand-written transistor-level SPICE.
+
+The blocks are shown below. The regulator runs from VIN, the hop path and the logic from VDD.
+
+::
+
+   VIN ──► supply_good ─ holds the pass device off until VDD is good
+   VIN ──► bias ─ currents for the OTA, buffer and threshold comparator
+
+   VREF ─► ldo_ota ─► ldo_buffer ─► ldo_pass (a section off at 0.9 V) ─┬──► VDDINT (load, 200 pF)
+              │  ▲         ▲                                           │
+   ldo_comp ◄─┘  │         └── neutralizer ◄── dropper gate            │
+   (a Cc a level,│                                                     │
+    hop window)  └── fb ◄── ldo_divider (level, Trim, taps) ◄──────────┤
+                                │                                      │
+                                └──► us_comp ─► flag_low, flag_high    │
+                                                                       │
+   VDDINT ─► thr_string (code) ─► thr_comp ─► hop_ctrl ─► drop_driver ─► dropper
+                                                ▲   │ strobe, preset ─► us_comp
+   SelectHigh ──────────────────────────────────┘   │ level ─► ldo_divider, ldo_comp, ldo_pass
+   CLK, ResetN, SearchStart, FuseCode ─► search ◄── flags ─► DropCode, Done
+
+2. Pins
+=======
+
+The pins of the macro are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 14 60
+
+   * - Pin
+     - Direction
+     - Level
+     - Function
+   * - VIN
+     - supply
+     - 1.62 to 1.98 V
+     - pass device, OTA, buffer, supply monitor
+   * - VDD
+     - supply
+     - 1.08 to 1.32 V
+     - comparators, driver, hop control, logic
+   * - VSS
+     - ground
+     - 0 V
+     - common ground
+   * - VDDINT
+     - output
+     - 1.2 or 0.9 V
+     - regulated domain, 0.1 to 2 mA, 200 pF of cap_cmim decap outside the macro
+   * - VREF
+     - input
+     - 0.6 V
+     - reference, up to 2 kOhm source
+   * - CLK
+     - input
+     - VDD
+     - 1 MHz search clock
+   * - ResetN
+     - input
+     - VDD
+     - asynchronous reset of the search logic, active low
+   * - SelectHigh
+     - input
+     - VDD
+     - 1 selects 1.2 V, 0 selects 0.9 V; a falling edge fires the dropper
+   * - Trim[4:0]
+     - input
+     - VDD
+     - output trim word, 0.28 % a step, 10000 nominal
+   * - SearchStart
+     - input
+     - VDD
+     - a rising edge starts the dropper search
+   * - FuseCode[3:0]
+     - input
+     - VDD
+     - dropper code from reset until a search starts (1000 untrimmed)
+   * - DropCode[3:0]
+     - output
+     - VDD
+     - dropper code in use
+   * - Done
+     - output
+     - VDD
+     - the search has finished and its verification hop landed inside 0.890 to 0.915 V
+
+The supplies may come up in either order. The pass device stays off until VDD is good.
+
+3. Operating conditions
+=======================
+
+Every figure of this datasheet is given at the three corners below, with 200 pF of cap_cmim on VDDINT and
+VREF at 0.6 V through 2 kOhm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 12 12 12 34
+
+   * - Corner
+     - Transistors
+     - VDD
+     - VIN
+     - Temperature
+     - Resistors, capacitors, bipolars
+   * - typical
+     - tt
+     - 1.20 V
+     - 1.80 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - 1.62 V
+     - -20 C
+     - wcs
+   * - fast_hot
+     - ff
+     - 1.32 V
+     - 1.98 V
+     - 85 C
+     - bcs
+
+
+4. Electrical characteristics
+=============================
+
+The figures below come from one run of ``signoff run signoff/ducdrop.toml``, recorded in full, with its date
+and commit, in results/signoff_model_logic.md. In that run the four drawn blocks of the hop core (thr_string,
+thr_comp, drop_driver, dropper) were simulated from their extracted netlists (capacitance only) and every other
+block from its schematic; the Source column marks such figures *extracted core*. Figures marked *model* come
+from the real-number model. Each limit is the specification's, or the project's own where the row says *own*.
+A *stretch* row gates nothing.
+
+4.1 Down-hop and dropper trim
+-----------------------------
+
+The down-hop is timed from the fall of the level to the moment VDDINT stays within 15 mV of 0.9 V, at 0.1 mA
+and with the code that the search found at that corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 12 10 10 10 20
+
+   * - Parameter
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Down-hop, 1.2 V to within 15 mV of 0.9 V, 0.1 mA
+     - at most 20 ns
+     - 3.10 ns
+     - 5.73 ns
+     - 1.99 ns
+     - extracted core
+   * - Down-hop at typical (stretch)
+     - at most 8 ns
+     - 3.10 ns
+     -
+     -
+     - extracted core
+   * - Down-hop, 10 mismatch samples, trim and search redone on each
+     - at most 20 ns
+     - 3.08 to 10.16 ns
+     -
+     -
+     - extracted core
+   * - Undershoot below the settled 0.9 V after the search, 0.1 mA
+     - at most 30 mV
+     - 3.2 mV
+     - 7.0 mV
+     - 1.6 mV
+     - extracted core
+   * - The same, 10 mismatch samples
+     - at most 30 mV
+     - 1.2 to 14.9 mV
+     -
+     -
+     - extracted core
+   * - Undershoot at the untrimmed reset code 1000
+     - printed
+     - 4.8 mV
+     - 6.7 mV
+     - 8.8 mV
+     - extracted core
+   * - Undershoot with the 27 C code at -20 C and at 85 C, typical process (stretch)
+     - at most 30 mV
+     - 8.6 / 4.3 mV
+     -
+     -
+     - extracted core
+   * - Code found by the search
+     -
+     - 0110
+     - 1000
+     - 0101
+     - extracted core
+   * - SearchStart to Done
+     - at most 14 clocks (own)
+     - 12.3 clocks
+     - 12.3 clocks
+     - 12.3 clocks
+     - extracted core
+   * - A fall until VDDINT stays in 0.885 to 0.915 V, pulses of 20 to 400 ns, 0.1 mA (own)
+     - at most 20 ns
+     - 4.6 ns
+     - 8.3 ns
+     - 2.9 ns
+     - extracted core
+   * - A fall at 2 mA after a settled 1.2 V until VDDINT stays in the band (own)
+     - at most 20 ns
+     - 3.4 ns
+     - 6.1 ns
+     - 2.2 ns
+     - extracted core
+   * - Lowest VDDINT under SelectHigh pulses of 2 to 400 ns (own)
+     - at least 0.870 V
+     - 0.894 V
+     - 0.890 V
+     - 0.895 V
+     - extracted core
+
+The down-hops at the three corners are shown below. The curves are the verification hops of the system bench in
+the run above, drawn by doc/curves.py from the points that ngspice wrote (up to 10 ns apart).
+
+.. image:: curve_downhop.png
+   :alt: VDDINT during the verification hop at the three corners
+
+4.2 Up-hop, accuracy, stability and start-up
+--------------------------------------------
+
+The regulator's figures are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 12 10 10 10 20
+
+   * - Parameter
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Up-hop, 0.9 V to 1.185 V, 2 mA
+     - at most 300 ns
+     - 55.7 ns
+     - 74.6 ns
+     - 49.3 ns
+     - extracted core
+   * - Peak VDDINT after the up-hop, 2 mA
+     -
+     - 1.229 V
+     - 1.218 V
+     - 1.233 V
+     - extracted core
+   * - Peak VDDINT after the up-hop, 0.1 mA
+     -
+     - 1.256 V
+     - 1.252 V
+     - 1.255 V
+     - extracted core
+   * - Up-hop at 0.1 mA until VDDINT stays within 1.5 % of 1.2 V (own, stretch)
+     - at most 300 ns
+     - 809 ns
+     - 893 ns
+     - 717 ns
+     - extracted core, missed
+   * - VDDINT error after output trim, both levels, 0.1 and 2 mA
+     - at most 1.5 %
+     - 0.09 %
+     - 0.19 %
+     - 0.05 %
+     - extracted core
+   * - The same, 10 mismatch samples
+     - at most 1.5 %
+     - 0.04 to 0.21 %
+     -
+     -
+     - extracted core
+   * - Loop phase margin, both levels, 0.1, 1 and 2 mA
+     - at least 50 deg
+     - 60.8 deg
+     - 57.8 deg
+     - 60.0 deg
+     - extracted core
+   * - Loop crossover at 2 mA, 1.2 V and 0.9 V level
+     -
+     - 4.4, 5.9 MHz
+     - 3.9, 5.3 MHz
+     - 4.8, 6.4 MHz
+     - extracted core
+   * - Start-up settling after the last supply ramp, 2 mA
+     - at most 10 us
+     - 5.2 us
+     - 8.2 us
+     - 3.3 us
+     - extracted core
+   * - Highest VDDINT over the three start-up sequences
+     - at most 1.32 V
+     - 1.205 V
+     - 1.201 V
+     - 1.213 V
+     - extracted core
+   * - VIN rejection at 1 MHz, 2 mA (stretch)
+     - at least 30 dB
+     - 26.9 dB
+     - 15.9 dB
+     - 28.8 dB
+     - extracted core, missed
+   * - ldo_ota error at VDDINT, 1.2 / 0.9 V level, 3 sigma of 10 samples (own)
+     - within 4.5 mV
+     - 16.44 / 12.34 mV
+     -
+     -
+     - schematic, missed
+   * - Flag StrongARM offset, low / high, 3 sigma of 10 samples (own)
+     - within 3 mV
+     - 8.20 / 5.86 mV
+     -
+     -
+     - schematic, missed
+
+The loop gain at typical is shown below, at both levels and at 0.1 and 2 mA, from the loop bench (Tian's
+method) in the run above, drawn by doc/curves.py.
+
+.. image:: curve_loop.png
+   :alt: loop gain and phase at typical
+
+The three start-up sequences of the start-up bench at typical (VDD first, VIN first, then VDD lost and restored
+with VIN up) are shown below, from the run above, drawn by doc/curves.py.
+
+.. image:: curve_startup.png
+   :alt: VIN, VDD and VDDINT during the start-up sequences
+
+5. Hop timing and search sequence
+=================================
+
+5.1 Down-hop and up-hop
+-----------------------
+
+A falling SelectHigh is a request for 0.9 V. The threshold comparator is armed while the level is 1.2 V, and a
+falling select sets the dropper latch. The dropper conducts until the comparator sees VDDINT cross the threshold
+of the code in use, and the driver then turns it off. VDDINT lands between 0.870 V and 0.915 V, the regulator
+takes over at the 0.9 V level, and the StrongARM flags are strobed shortly after the dropper is released. A
+rising SelectHigh returns the level to 1.2 V through the regulator alone.
+
+The timing of the hop control is given below. The values were measured on the transistor circuits of hop_ctrl,
+drop_driver and dropper by the model bench's block simulation at typical (``signoff sim signoff/ducdrop.toml
+model --corner typical``, the run that wrote model/params_typical.svh).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 15 35
+
+   * - Parameter
+     - typical
+     - Note
+   * - Shortest SelectHigh rise taken as a request
+     - 5.8 ns
+     - shorter pulses move neither the level nor VDDINT
+   * - Armed time after a rise
+     - 133 ns
+     - a fall before it waits for the comparator to arm, then fires
+   * - SelectHigh fall to dropper drive
+     - 0.59 ns
+     -
+   * - Driver delay, rising and falling
+     - 0.09 ns
+     -
+   * - Dropper timeout
+     - 8.2 ns
+     - the dropper is released even if the comparator never falls
+   * - Flag strobe after the dropper is released
+     - 3.0 to 6.2 ns
+     -
+   * - Flag preset after a fall
+     - 3.2 ns
+     - both flags read tripped until the strobe
+   * - Pass-gate tie of the lag network after a level fall
+     - 23 ns
+     - the hop window
+
+5.2 Search sequence
+-------------------
+
+The search is a successive approximation from the most significant bit, clocked by CLK at 1 MHz. ResetN
+clears it, and DropCode then follows FuseCode. A rising SearchStart, synchronised, hands the select to the
+logic, which starts from code 1111 and holds the select high for one clock. For each bit from the MSB the trial
+code is the kept code with that bit cleared. The logic drives the select low for one clock, the hop fires, the
+flags are strobed, and the bit stays cleared if flag_low did not trip. After four trials a verification hop is
+fired at the found code. Done rises only if that hop tripped neither flag, that is, if it landed inside 0.890 to
+0.915 V. Otherwise Done stays low and DropCode shows the code that failed. SelectHigh owns the select again when
+the search ends, so VDDINT then follows SelectHigh.
+
+A SearchStart rise while a search runs is ignored, and so is a SearchStart held high through the reset. A new
+search starts only from a rise seen after SearchStart has been low while the logic is idle.
+
+The search at typical is shown below: the hop at the reset code, the four trials and the verification hop,
+then the up-hop that follows. It is the system bench of the run in section 4, drawn by doc/curves.py.
+
+.. image:: curve_search.png
+   :alt: VDDINT, DropCode, SearchStart and Done through a search at typical
+
+6. Supply current
+=================
+
+The supply current at both levels is given below, at 0.1 mA of load and with the load's own current taken out.
+At the 1.2 V level the threshold comparator is armed and its string and tail current flow. At the 0.9 V level,
+after a hop, both hop comparators are disabled. The typical figures come from the iq bench of the run in
+section 4. The other corners come from the same bench run on its own with the same netlists (``signoff sim
+signoff/ducdrop.toml iq --corner slow_cold,fast_hot`` on commit 7cf43cf), because the specification states the
+quiescent limit at typical only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Supply current
+     - typical
+     - slow_cold
+     - fast_hot
+   * - 0.9 V level, comparators disabled: VIN, less the load
+     - 151.7 uA
+     - 130.0 uA
+     - 180.9 uA
+   * - 0.9 V level, comparators disabled: VDD
+     - 2.0 uA
+     - 1.5 uA
+     - 3.4 uA
+   * - 0.9 V level, total (limit 180 uA at typical)
+     - 153.6 uA
+     - 131.5 uA
+     - 184.3 uA
+   * - 1.2 V level, threshold comparator armed: VIN, less the load
+     - 142.4 uA
+     - 121.5 uA
+     - 170.9 uA
+   * - 1.2 V level, threshold comparator armed: VDD
+     - 411.7 uA
+     - 190.6 uA
+     - 565.3 uA
+   * - 1.2 V level, total
+     - 554.1 uA
+     - 312.0 uA
+     - 736.1 uA
+
+All figures are from transistors with the hop core extracted. The total at fast_hot exceeds 180 uA; the limit is
+stated at typical, and the figure is listed in signoff/pending.
+
+7. Load step
+============
+
+The response of VDDINT to a load step at the 0.9 V level is given below. The load_step bench hops to 0.9 V at
+the fused code 1000 with the trim word at 10000, steps the load from 0.1 to 2 mA in 10 ns at 10 us and back in
+10 ns at 16 us. The figures are from the run in section 4, with the hop core extracted. The specification gives
+no load-step limit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Parameter
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Dip below 0.9 V, 0.1 to 2 mA
+     - 390 mV
+     - 394 mV
+     - 379 mV
+   * - Time until VDDINT stays within 1.5 % of its new level
+     - 2.52 us
+     - 2.81 us
+     - 2.25 us
+   * - Rise above 0.9 V, 2 to 0.1 mA
+     - 326 mV
+     - 323 mV
+     - 332 mV
+   * - Time until VDDINT stays within 1.5 % of its new level
+     - 2.45 us
+     - 2.73 us
+     - 2.20 us
+   * - Load regulation, settled, 0.1 to 2 mA
+     - 0.28 mV/mA
+     - 1.39 mV/mA
+     - 0.07 mV/mA
+
+The 200 pF on VDDINT carries a fast load step alone until the loop, which crosses over at 1 to 6 MHz, has
+answered, and on the release the pass device cannot sink current. A load whose current changes this fast needs
+more decoupling on VDDINT than the 200 pF assumed here. The curves below are the load_step bench of the run in
+section 4, drawn by doc/curves.py.
+
+.. image:: curve_load_step.png
+   :alt: VDDINT under a 0.1 to 2 mA load step and back at the three corners
+
+8. Production trim
+==================
+
+Each part is trimmed in three steps, in the order below. The steps follow the system bench, which trims and
+searches each mismatch sample the same way.
+
+1. **Output word from a tester reading.** With Trim at 10000, SelectHigh high, a 1 mA load and VREF at 0.6 V,
+   read VDDINT after it has settled. The word is 16 + round((1 - V_read / 1.2 V) / 0.0028), limited to 0 to 31,
+   and is applied to Trim[4:0] from then on. One step moves VDDINT by about 0.28 % (3.4 mV at 1.2 V), so the
+   reading needs a resolution of 1 mV or better. The model bench's simulation of the divider gives 0.224 % a
+   step at typical, so a word away from 10000 corrects about a fifth less than the formula intends. In the run
+   of section 4 every corner read within half a step of 1.2 V and kept 10000.
+2. **Dropper search.** With the word applied, a 0.1 mA load, CLK at 1 MHz and SelectHigh held at either level,
+   release ResetN with SearchStart low, and then raise SearchStart. Read DropCode and Done 14 clocks after
+   SearchStart (the search ends after about 12.3 clocks). Done high means that the verification hop landed
+   inside 0.890 to 0.915 V. A part that ends with Done low may be searched again, once SearchStart has been
+   low for at least three clocks after the search ended, or rejected.
+3. **Code to fuse.** Fuse DropCode into the fuses that drive FuseCode[3:0]. After each power-up and reset the
+   macro then hops with that code and no search is needed.
+
+The undershoot at the untrimmed reset code 1000 is given in section 4 beside the trimmed figure.
+
+9. Model
+========
+
+model/ducdrop_model.sv is a real-number SystemVerilog model of the macro for Icarus. It contains the search RTL
+unchanged and models every other block by its equations:
+
+- VDDINT integrates the pass, load, dropper and own currents on C_L (200 pF plus 4.2 pF of the macro's own at
+  typical): dV/dt = (I_pass - I_load - I_own - I_drop) / C_L.
+- The regulator is a PI control of the pass device's source-gate voltage, one integrator state a level, with
+  the zero of Rc and Cc dropped during the 23 ns hop window and the idle state following the active one once a
+  level has been held. The pass current is tabulated against that voltage.
+- The dropper draws VDDINT / R_ON(VDDINT), with R_ON tabulated from 0.80 to 1.25 V with its gate at VDD.
+- The threshold comparator falls a fixed delay after the string's overdrive, integrated over time, has reached a
+  fitted area. The threshold of each code is taken with VDDINT falling at the hop's rate, so it holds the
+  string's dynamic ratio and the comparator's own offset.
+- The hop control follows hop_ctrl as delays and latches, and each flag compares its tap with VREF at the strobe.
+
+The model bench (``model``) simulates thr_string, thr_comp, hop_ctrl, drop_driver, the dropper, the dividers,
+us_comp and the regulator at the corner it runs at, writes every parameter into its run folder, runs the model in
+Icarus, and runs one transistor down-hop of the whole macro at the same fused code. The code is the one whose
+model landing lies nearest 0.900 V, so neither run needs a search. The figures below are from the run in
+section 4 at typical. The slow_cold and fast_hot figures come from the same bench run outside the sign-off on
+the model and circuits of commit 7cf43cf, with an earlier SearchStart synchroniser in the RTL, which the
+down-hop does not use.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+   * - Code of the compared hop
+     -
+     - 0111
+     - 1001
+     - 0101
+   * - Down-hop, model
+     -
+     - 3.361 ns
+     - 5.990 ns
+     - 2.209 ns
+   * - Down-hop, transistors (extracted core)
+     -
+     - 3.395 ns
+     - 6.077 ns
+     - 2.235 ns
+   * - Model error (model_agreement)
+     - at most 15 % at typical
+     - 1.02 %
+     - 1.43 %
+     - 1.14 %
+   * - Up-hop at 2 mA to 1.185 V, model
+     -
+     - 67.5 ns
+     - 81.7 ns
+     - 56.6 ns
+   * - Code found by the model's search, model
+     -
+     - 0110
+     - 1001
+     - 0101
+
+The model's up-hop is slower than the transistors' (55.7, 74.6 and 49.3 ns), because its loop is fitted to a
+0.1 mA load step and is only approximate for the large signal of an up-hop.
+
+The model also carries the record too long for CI. ``make model-mc`` runs the model's search over 1000 draws of
+the offsets of the threshold comparator (sigma 11.97 mV, from 10 mismatch samples of the thr_comp bench) and of
+the two flags (2.28 and 1.92 mV, from the flag_offset bench), seed 1, with the parameters at typical. Its record
+is results/model_search_mc.md. The figures below are from the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure (model, 1000 draws)
+     - Result
+   * - Codes found
+     - 0000 to 1111, 515 of 1000 between 0101 and 0111
+   * - Undershoot after the search
+     - 1.36 to 16.6 mV, median 2.73 mV, none above 30 mV
+   * - Landing of the verification hop
+     - 0.8842 to 0.9115 V
+   * - Runs that ended without Done
+     - 13, each landing 0.09 to 0.82 mV below the low flag's level
+
+10. Search logic
+================
+
+rtl/search.sv is mapped to sg13g2_stdcell by the kit's stock OpenROAD flow, run by flow/run.sh from flow/config.mk
+and flow/search.sdc. The flags are timed as inputs launched by the logic's own select edge and settled 100 ns
+after it, and the outputs must settle within 50 ns of the clock. The figures below are from the flow bench of the
+run in section 4, timed by OpenSTA on the routed design with its extracted parasitics, one Liberty corner at a
+time and with a 5 % derate. The flow's own LVS step fails as installed and is not run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - Limit
+     - slow (1.08 V, 125 C)
+     - fast (1.32 V, -40 C)
+   * - Setup slack at 1 MHz
+     - at least 0
+     - 48.50 ns
+     - 49.24 ns
+   * - Hold slack
+     - at least 0
+     - 0.308 ns
+     - 0.100 ns
+   * - Routing and antenna violations
+     - 0
+     - 0
+     -
+   * - Cells without fill, area
+     -
+     - 105 cells, 1871 um2
+     -
+
+The logic's own bench (tb/, the search_rtl bench) runs the search around the model in Icarus. It checks every
+true code from 0000 to 1111 against an exhaustive reference of one hop a code, every trial tripping, none
+tripping, the threshold comparator stuck above and stuck below, the flags 13 ns late (the latest seen in the
+transistor system bench at slow_cold), SearchStart during a search and in its last clock, ResetN during a search,
+SearchStart held through reset, FuseCode from reset and replaced by the search, and SelectHigh high and low at
+SearchStart. All 29 cases passed in the run of section 4. Its reset test found no unknown output at five times
+around a reset, with the inputs known and with every input unknown before the reset.
+
+11. Layout
+==========
+
+The four blocks of the hop core are drawn by short KLayout scripts that place the kit's PCells. Each passes the
+kit's DRC and LVS and is simulated from its extraction in every bench. The areas below are those printed by each
+block's own sign-off configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 55 25
+
+   * - Block
+     - Matching and wiring
+     - Area
+   * - thr_string
+     - unit rppd resistors and their MIMs as one array, with dummies
+     - 11987 um2
+   * - thr_comp
+     - input pair, loads and mirrors each common-centroid between dummies
+     - 1706 um2
+   * - drop_driver
+     - two inverter stages
+     - 92.6 um2
+   * - dropper
+     - lv NMOS fingers, source and drain straps sized for 30 mA
+     - 122.9 um2
+
+.. image:: layout_thr_string.png
+   :alt: thr_string layout
+
+.. image:: layout_thr_comp.png
+   :alt: thr_comp layout
+
+.. image:: layout_drop_driver.png
+   :alt: drop_driver layout
+
+.. image:: layout_dropper.png
+   :alt: dropper layout
+
+12. Known limitations
+=====================
+
+The following figures are not met or not specified, and each is listed in signoff/pending.
+
+- The up-hop at 0.1 mA stays outside 1.5 % of 1.2 V for 717 to 893 ns (stretch limit 300 ns), because the OTA's
+  output current slews the pass gate back after the overshoot.
+- VIN rejection at 1 MHz is 15.9 dB at slow_cold (stretch limit 30 dB).
+- The flag StrongARMs and the OTA exceed their own offset budgets (3 and 4.5 mV, 3 sigma). The undershoot row
+  under mismatch still holds.
+- A fast load step moves VDDINT by up to 394 mV (section 7).
+- When the verification hop lands within a fraction of a mV of the low flag, Done depends on the hop history;
+  about 1.3 % of the model's offset draws end without Done.
+- A hop within about 2 us of a level change uses the loop state held before that change.
+- The supply current at the 0.9 V level is 184.3 uA at fast_hot; the 180 uA limit is stated at typical.

@@ -12,8 +12,9 @@ Circuit to Achieve Nanosecond-Order Transient Time" (Onizuka et al., Section III
 Every block is hand-written transistor-level SPICE. The four blocks of the hop core, thr_string, thr_comp,
 drop_driver and dropper, are drawn by short KLayout scripts from the kit's PCells, pass the kit's DRC and LVS,
 and every bench simulates their extracted netlists (capacitance only). The regulator, hop_ctrl and us_comp are
-simulated from their schematics. The search logic is SystemVerilog, co-simulated in ngspice. The model, the
-logic's own bench and flow, and the datasheet are not built yet; they are listed in signoff/pending.
+simulated from their schematics. The search logic is SystemVerilog, co-simulated in ngspice, checked by its own
+bench around a real-number SystemVerilog model of the macro in Icarus, and taken through the kit's stock OpenROAD
+flow. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -61,10 +62,11 @@ The pins are listed below.
 ## 3. Results
 
 The figures below come from one run of `signoff run signoff/ducdrop.toml`, recorded in full, with the date and
-the commit it ran on, in results/signoff_corners_closed.md. In that run the four drawn blocks of the hop core
-(thr_string, thr_comp, drop_driver, dropper) were simulated from their extracted netlists (capacitance only) and
-every other block from its schematic; the Netlist column says so for each row as *hop core extracted*. Each
-figure is the worst over the corners named. A row marked *stretch* gates nothing; a row marked *own* is the
+the commit it ran on, in results/signoff_model_logic.md; doc/datasheet.rst gives the same figures as a
+datasheet. In that run the four drawn blocks of the hop core (thr_string, thr_comp, drop_driver, dropper) were
+simulated from their extracted netlists (capacitance only) and every other block from its schematic; the Netlist
+column says so for each row as *hop core extracted*. A figure marked *model* comes from the real-number model.
+Each figure is the worst over the corners named. A row marked *stretch* gates nothing; a row marked *own* is the
 project's own.
 
 | Row | Limit | typical | slow_cold | fast_hot | Netlist | Status |
@@ -77,7 +79,7 @@ project's own.
 | undershoot after the search, 10 mismatch samples | at most 30 mV | 1.2 to 14.9 mV | | | hop core extracted | met |
 | undershoot at the fused reset code 1000 (printed) | none | 4.8 mV | 6.7 mV | 8.8 mV | hop core extracted | printed |
 | undershoot with the 27 C code at -20 C / 85 C (stretch) | at most 30 mV | 8.6 / 4.3 mV | | | hop core extracted | met |
-| up-hop 0.9 V to 1.185 V, 2 mA | at most 300 ns | 55.7 ns | 74.7 ns | 49.3 ns | hop core extracted | met |
+| up-hop 0.9 V to 1.185 V, 2 mA | at most 300 ns | 55.7 ns | 74.6 ns | 49.3 ns | hop core extracted | met |
 | VDDINT error after output trim, both levels, 0.1 and 2 mA | at most 1.5 % | 0.09 % | 0.19 % | 0.05 % | hop core extracted | met |
 | the same, 10 mismatch samples | at most 1.5 % | 0.04 to 0.21 % | | | hop core extracted | met |
 | loop phase margin, both levels, 0.1, 1 and 2 mA | at least 50 deg | 60.8 deg | 57.8 deg | 60.0 deg | hop core extracted | met |
@@ -98,7 +100,12 @@ project's own.
 | VREF current during the supply hold (own) | at most 10 nA | 2.1 nA | 1.2 nA | 6.1 nA | hop core extracted | met |
 | flag StrongARM offset, low / high, 3 sigma of 10 samples (own) | within 3 mV | 8.20 / 5.86 mV | | | schematic | missed |
 | ldo_ota error at VDDINT, 1.2 / 0.9 V level, 3 sigma of 10 samples (own) | within 4.5 mV | 16.44 / 12.34 mV | | | schematic | missed |
-| model agreement, logic bench, reset test, routing and slack | see signoff/ducdrop.limits.toml | | | | | not built |
+| load step 0.1 to 2 mA and back in 10 ns at 0.9 V: dip / rise (printed) | none | 390 / 326 mV | 394 / 323 mV | 379 / 332 mV | hop core extracted | printed |
+| model down-hop against the transistors' at the same code (3.361 against 3.395 ns) | at most 15 % | 1.02 % | | | model and hop core extracted | met |
+| search logic bench around the model, failed cases of 29 | 0 | 0 | | | model | met |
+| outputs unknown after reset | 0 | 0 | | | model | met |
+| routing and antenna violations after the stock OpenROAD flow | 0 | 0 | | | routed | met |
+| worst setup or hold slack, slow / fast library corner, 5 % derate | at least 0 | 0.308 / 0.100 ns | | | routed | met |
 
 Every search found code 0110 (typical), 1000 (slow_cold) and 0101 (fast_hot) and raised Done 12.3 clocks after
 SearchStart. The missed rows are listed in signoff/pending with their figures: the two stretch rows and the
@@ -122,8 +129,9 @@ bench above; the design review, section 7, gives their figures.
 
 ## 4. CPU time
 
-The whole `signoff run signoff/ducdrop.toml` of results/signoff_corners_closed.md took 15 min 21 s on 8 cores
-(93.7 CPU-minutes), of which the planted faults took 164 s. The longest single runs are the select-pulse bench
+The whole `signoff run signoff/ducdrop.toml` of results/signoff_model_logic.md took 17 min 7 s on 8 cores
+(107.3 CPU-minutes), of which the planted faults took 168 s. The model bench takes about 3 CPU-minutes, the
+logic bench under one and the flow about one. The longest single runs are the select-pulse bench
 (about 5 minutes) and the up-hop bench (about 3 minutes).
 
 ## 5. Layout
@@ -165,7 +173,8 @@ RC compensation, and the string_tracking row of signoff/thr_string.toml must fai
 ## 6. Setting up and running
 
 The project needs the tools of this machine image: ngspice with XSPICE and d_cosim, Verilator, Icarus Verilog,
-KLayout with its Python module, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pytest, and **signoff**, the
+KLayout with its Python module, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys and OpenROAD, the IHP SG13G2
+PDK under `$PDK_ROOT`, Python 3 with pytest, and **signoff**, the
 sign-off command that judges the project. Only a run whose last line reads `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything still failing is listed in signoff/pending.
 
@@ -183,8 +192,12 @@ make test
 ```
 
 `make uphop`, `make select_pulses`, `make loop` and the other bench names run one bench at typical;
-`make layout` draws the four blocks and `make pictures` redraws their PNGs. `.ci/run` installs what CI needs,
-builds everything and calls `make test`.
+`make layout` draws the four blocks and `make pictures` redraws their PNGs. `make flow` runs the stock OpenROAD
+flow on the search logic into build/flow (the flow's own `make lvs` fails as installed and is not run).
+`make model-mc` runs the model's search over 1000 offset draws and writes its record to
+results/model_search_mc.md. `make curves` draws the datasheet's curves from the last sign-off run of the macro
+(it installs matplotlib into the running Python where it is missing). `.ci/run` installs what CI needs, builds
+everything and calls `make test`.
 
 ## 7. Repository
 
@@ -196,8 +209,11 @@ The folders are listed below.
 | netlist/ | analog core, regulator level and the whole macro with its d_cosim search instance |
 | layout/ | one KLayout script a drawn block, and the script that draws their PNGs |
 | rtl/ | search logic and its d_cosim wrapper, SystemVerilog |
-| benches/ | ngspice decks, the crosstemp command bench and the measurement scripts |
+| model/ | real-number SystemVerilog model of the macro, its testbenches and the parameters at typical |
+| tb/ | self-checking bench and reset test of the search logic around the model |
+| flow/ | OpenROAD flow settings, constraints and run script of the search logic |
+| benches/ | ngspice decks, the command benches (crosstemp, model, search_rtl, flow) and the measurement scripts |
 | signoff/ | locked limits, the sign-off configurations of the macro and of each drawn block, and the pending list |
-| doc/ | design review, design failures and the layout pictures |
-| results/ | recorded sign-off runs |
+| doc/ | datasheet, design review, design failures, the layout pictures, the datasheet's curves and their script |
+| results/ | recorded sign-off runs and the model's offset record |
 | tests/ | tests of the measurement code; cases/ written here, faults/ the planted patches |
