@@ -8,15 +8,13 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, lowest, mean, read_table, value_at, word  # noqa: E402
+from measure import MeasureError, check_run, lowest, mean, read_table, undershoot_mv, value_at, word  # noqa: E402
 
 SEARCH_TEMP = 27
 HOP_TEMPS = {"cold": -20, "hot": 85}
 HOP_AT = 3e-6
 LANDING = 20e-9
 QUIET = 200e-9
-ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small",
-                        re.I | re.M)
 
 # ----------------------------------------------------------------------------
 # Decks
@@ -96,7 +94,7 @@ def searched_code(data):
 def hop_undershoot_mv(data):
     time, vddint = data["time"], data["v(vddint)"]
     settled = mean(time, vddint, time[-1] - QUIET, time[-1])
-    return max(0.0, settled - lowest(time, vddint, HOP_AT, time[-1])) * 1e3
+    return undershoot_mv(time, vddint, HOP_AT, time[-1], settled)
 
 
 def hop_landing_v(data):
@@ -108,12 +106,7 @@ def simulate(folder, name, text):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if done.returncode != 0 or ERROR_LINE.search(log):
-        raise MeasureError(f"the {name} simulation failed; see {name}.log")
+    check_run(folder, name, subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True))
 
 
 def main():

@@ -4,6 +4,7 @@
 
 import math
 import os
+import re
 import sys
 
 
@@ -47,6 +48,20 @@ def read_table(path, columns):
     if any(later < earlier for earlier, later in zip(time, time[1:])):
         raise MeasureError(f"{path}: time runs backwards")
     return {"time": time, **{name: table[name.lower()] for name in columns}}
+
+
+ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small",
+                        re.I | re.M)
+
+
+def check_run(folder, name, done):
+    """Log of a finished simulator process, written to NAME.log; fails on a non-zero exit or an error line."""
+    log = done.stdout + done.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if done.returncode != 0 or ERROR_LINE.search(log):
+        raise MeasureError(f"the {name} simulation failed; see {name}.log")
+    return log
 
 
 def post(argv, script, default_file, columns, figures):

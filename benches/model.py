@@ -9,7 +9,8 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, crossings, lowest, mean, read_table, settle_time, value_at  # noqa: E402
+from measure import (MeasureError, check_run, crossings, lowest, mean, read_table, settle_time,  # noqa: E402
+                     undershoot_mv, value_at)
 
 VREF = 0.6
 HOP_CODE = 8
@@ -27,8 +28,6 @@ RATE_SCALES = (0.5, 1.0, 2.0)
 DROPPER_V0, DROPPER_DV, DROPPER_POINTS = 0.80, 0.05, 10
 PASS_VSG0, PASS_DVSG, PASS_POINTS = 0.30, 0.05, 14
 STEP_LOAD = 100e-6
-ERROR_LINE = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small",
-                        re.I | re.M)
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 # ----------------------------------------------------------------------------
@@ -549,7 +548,7 @@ def downhop_ns(time, vddint, fall, stop):
 def hop_figures(time, vddint, fall, stop):
     settled = mean(time, vddint, stop - QUIET, stop)
     return {"downhop_ns": downhop_ns(time, vddint, fall, stop),
-            "undershoot_mv": max(0.0, settled - lowest(time, vddint, fall, stop)) * 1e3,
+            "undershoot_mv": undershoot_mv(time, vddint, fall, stop, settled),
             "landing_v": lowest(time, vddint, fall, fall + LANDING)}
 
 
@@ -582,15 +581,6 @@ def write(folder, name, text):
     with open(path, "w") as handle:
         handle.write(text)
     return path
-
-
-def check_run(folder, name, done):
-    log = done.stdout + done.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if done.returncode != 0 or ERROR_LINE.search(log):
-        raise MeasureError(f"the {name} simulation failed; see {name}.log")
-    return log
 
 
 def spice(folder, header, netlist, name, title, body):

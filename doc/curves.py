@@ -29,6 +29,19 @@ def pyplot():
     return plt
 
 
+def single(axis, xlabel, ylabel):
+    """Labels, legend and grid of a one-axis curve."""
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+
+
+def save(figure, output):
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+
+
 def table(run, bench, corner, name, columns):
     return read_table(os.path.join(run, "spec", bench, corner, name), columns)
 
@@ -62,12 +75,8 @@ def downhop(plt, run, output):
         points = [(t - hop, v) for t, v in zip(data["time"], data["v(vddint)"]) if -5e-9 <= t - hop <= 40e-9]
         axis.plot([t * 1e9 for t, _ in points], [v for _, v in points], label=corner)
     axis.axhspan(0.885, 0.915, color="0.9", label="0.885 to 0.915 V")
-    axis.set_xlabel("time after the level falls (ns)")
-    axis.set_ylabel("VDDINT (V)")
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
+    single(axis, "time after the level falls (ns)", "VDDINT (V)")
+    save(figure, output)
 
 
 def search(plt, run, output):
@@ -89,8 +98,7 @@ def search(plt, run, output):
     lower.set_xlabel("time (us)")
     lower.legend(fontsize=8, loc="center right")
     lower.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
+    save(figure, output)
 
 
 def loop(plt, run, output):
@@ -108,8 +116,7 @@ def loop(plt, run, output):
     phase.set_ylabel("phase (deg)")
     phase.set_xlabel("frequency (Hz)")
     phase.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
+    save(figure, output)
 
 
 def startup(plt, run, output):
@@ -118,12 +125,8 @@ def startup(plt, run, output):
     time = [t * 1e6 for t in data["time"]]
     for name, label in [("v(vin)", "VIN"), ("v(vdd)", "VDD"), ("v(vddint)", "VDDINT")]:
         axis.plot(time, data[name], label=label)
-    axis.set_xlabel("time (us)")
-    axis.set_ylabel("voltage (V)")
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
+    single(axis, "time (us)", "voltage (V)")
+    save(figure, output)
 
 
 def load_step(plt, run, output):
@@ -132,12 +135,8 @@ def load_step(plt, run, output):
         data = table(run, "load_step", corner, "load_step.dat", ["v(vddint)"])
         points = [(t, v) for t, v in zip(data["time"], data["v(vddint)"]) if t >= 8e-6]
         axis.plot([t * 1e6 for t, _ in points], [v for _, v in points], label=corner)
-    axis.set_xlabel("time (us), 0.1 to 2 mA at 10 us, back at 16 us")
-    axis.set_ylabel("VDDINT (V)")
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=DPI)
+    single(axis, "time (us), 0.1 to 2 mA at 10 us, back at 16 us", "VDDINT (V)")
+    save(figure, output)
 
 
 CURVES = {"downhop": downhop, "search": search, "loop": loop, "startup": startup, "load_step": load_step}

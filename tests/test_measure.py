@@ -3,6 +3,7 @@
 # ============================================================================
 
 import os
+import subprocess
 import sys
 
 import pytest
@@ -148,3 +149,26 @@ def test_post_script_needs_one_searchstart(tmp_path):
     path = tmp_path / "system.dat"
     path.write_text(text)
     assert system_post.main(["system_post.py", str(path)]) == 1
+
+
+# ----------------------------------------------------------------------------
+# Simulator runs
+# ----------------------------------------------------------------------------
+
+def finished(code, out, err=""):
+    return subprocess.CompletedProcess(["ngspice"], code, out, err)
+
+
+def test_check_run_keeps_the_log(tmp_path):
+    log = measure.check_run(str(tmp_path), "hop", finished(0, "tran done\n"))
+    assert log == "tran done\n"
+    assert (tmp_path / "hop.log").read_text() == "tran done\n"
+
+
+@pytest.mark.parametrize("run", [finished(1, "tran done\n"), finished(0, "Error: unknown subckt\n"),
+                                 finished(0, "ok\n", "doAnalyses: TRAN:  Timestep too small\n"),
+                                 finished(0, "simulation(s) aborted\n")])
+def test_check_run_fails_on_a_failed_simulation(tmp_path, run):
+    with pytest.raises(measure.MeasureError):
+        measure.check_run(str(tmp_path), "hop", run)
+    assert (tmp_path / "hop.log").exists()
