@@ -495,7 +495,8 @@ architecture change, but it is kept here with the load step because both change 
      - A tester that holds or repeats SearchStart gets an extra search and another set of hops.
      - The SearchStart synchroniser holds the pin inverted, is cleared by ResetN itself, and a rise counts only
        after SearchStart has been seen low at an idle clock (Design failures, section 3).
-     - search_rtl, cases start_last_clock and start_held_in_reset, in logic_bench.
+     - search_rtl, cases start_last_clock and start_held_in_reset, in logic_bench; both passed in the sign-off
+       run of results/signoff_model_logic.md.
    * - G2
      - A load step from 0.1 to 2 mA in 10 ns at the 0.9 V level dips VDDINT by 379 to 394 mV at the three
        corners, and the step back lifts it by 323 to 332 mV. VDDINT is back within 1.5 % of its level after 2.2
@@ -507,7 +508,8 @@ architecture change, but it is kept here with the load step because both change 
        the release. A fix needs more decoupling on VDDINT, a much faster loop, or the dropper as a sink on a
        load release. Listed in signoff/pending.
      - load_step bench (printed rows load_step_droop, load_step_overshoot, load_step_settle and
-       load_step_release_settle) at every corner.
+       load_step_release_settle) at every corner; figures from the sign-off run of
+       results/signoff_model_logic.md.
    * - G3
      - In the model's search over 1000 offset draws of the flag and threshold comparators, 13 runs ended without
        Done. Each verification hop landed 0.09 to 0.82 mV below the low flag's level, while the trial of the
