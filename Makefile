@@ -2,13 +2,14 @@
 # Makefile  build, typical-corner benches and tests of ducdrop
 # ============================================================================
 
-BENCHES := system uphop accuracy loop startup iq psrr select_pulses crosstemp flag_offset ota_offset load_step
+BENCHES := system uphop accuracy loop startup iq psrr select_pulses crosstemp crosssupply flag_offset ota_offset load_step \
+            raiser raise_comp ov_stop raise_string
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 DRAWN   := dropper drop_driver thr_string thr_comp
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all check test layout pictures curves flow model-mc $(BENCHES)
+.PHONY: all check test layout pictures curves flow model-mc raise_safety $(BENCHES)
 
 all: rtl layout
 
@@ -51,3 +52,7 @@ check:
 # own tests, then sign-off of every configuration
 test: all check
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+# the raise with Arm cut midway, at the fast corner where it runs furthest
+raise_safety: all
+	signoff sim signoff/ducdrop.toml $@ --corner fast_hot

@@ -6,7 +6,7 @@ ducdrop accuracy bench: output trim, then both levels at 0.1 and 2 mA
 .include netlist/ducdrop.spice
 .model search_cosim d_cosim simulation="$ROOT/build/rtl/search_cosim.so"
 
-.param iload=1m acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0 high=1
+.param iload=1m acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0 arm=1 fr3=1 fr2=0 fr1=0 fr0=0 high=1
 .include benches/stimulus.spice
 
 vsel   sel_s 0 {high*vdd}
@@ -17,7 +17,7 @@ rstart 0 searchstart 1k
 * tester reading at 10000, 1 mA, 1.2 V
 op
 let reading = v(vddint)
-let steps = floor((1 - reading/1.2)/0.0028 + 0.5)
+let steps = floor((1 - reading/1.2)/0.00224 + 0.5)
 let code = 16 + steps
 if code > 31
   let code = 31

@@ -8,20 +8,25 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, check_run, lowest, mean, read_table, undershoot_mv, value_at, word  # noqa: E402
+from measure import (MeasureError, check_run, highest, lowest, mean, read_table, settle_time,  # noqa: E402
+                     undershoot_mv, value_at, word)
 
 SEARCH_TEMP = 27
 HOP_TEMPS = {"cold": -20, "hot": 85}
 HOP_AT = 3e-6
+RISE_AT = 6e-6
 LANDING = 20e-9
 QUIET = 200e-9
+BAND_LOW, BAND_HIGH = 0.885, 0.915
+UPHOP_TARGET, UPHOP_TOLERANCE = 1.2, 0.015
+CODE_BITS = (3, 2, 1, 0)
 
 # ----------------------------------------------------------------------------
 # Decks
 # ----------------------------------------------------------------------------
 
 PINS = """\
-.param iload=100u acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 {fuse}
+.param iload=100u acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 arm=1 {fuse}
 .include {root}/benches/stimulus.spice
 .model search_cosim d_cosim simulation="{root}/build/rtl/search_cosim.so"
 """
@@ -37,15 +42,17 @@ rstart start_s searchstart 1k
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(done) v(dropcode3) v(dropcode2) v(dropcode1) v(dropcode0)
-tran 10n 17u
++ v(raisecode3) v(raisecode2) v(raisecode1) v(raisecode0)
+tran 10n 26u
 wrdata search.dat v(vdd) v(done) v(dropcode3) v(dropcode2) v(dropcode1) v(dropcode0)
++ v(raisecode3) v(raisecode2) v(raisecode1) v(raisecode0)
 .endc
 .end
 """
 
 HOP = """\
-* one down-hop at the fused code
-vsel   sel_s 0 pwl(0 {{vdd}} 3u {{vdd}} 3.0001u 0)
+* a down-hop and an up-hop at the fused codes
+vsel   sel_s 0 pwl(0 {{vdd}} 3u {{vdd}} 3.0001u 0 6u 0 6.0001u {{vdd}})
 rsel   sel_s selecthigh 1k
 rstart 0 searchstart 1k
 
@@ -53,7 +60,7 @@ rstart 0 searchstart 1k
 set wr_singlescale
 set wr_vecnames
 save v(vddint)
-tran 10n 6u
+tran 10n 7.5u
 wrdata {name}.dat v(vddint)
 .endc
 .end
@@ -68,10 +75,12 @@ def at_temperature(header, temp):
     return lines
 
 
-def fuse_params(code):
-    if not 0 <= code <= 15:
-        raise MeasureError(f"code {code} is not a 4-bit code")
-    return " ".join(f"fu{bit}={(code >> bit) & 1}" for bit in (3, 2, 1, 0))
+def fuse_params(code, raise_code):
+    for value in (code, raise_code):
+        if not 0 <= value <= 15:
+            raise MeasureError(f"code {value} is not a 4-bit code")
+    return " ".join([f"fu{bit}={(code >> bit) & 1}" for bit in CODE_BITS]
+                    + [f"fr{bit}={(raise_code >> bit) & 1}" for bit in CODE_BITS])
 
 
 def deck(title, header, netlist, root, fuse, body):
@@ -83,23 +92,42 @@ def deck(title, header, netlist, root, fuse, body):
 # Figures
 # ----------------------------------------------------------------------------
 
-def searched_code(data):
+SEARCH_COLUMNS = (["v(vdd)", "v(done)"] + [f"v(dropcode{bit})" for bit in CODE_BITS]
+                  + [f"v(raisecode{bit})" for bit in CODE_BITS])
+
+
+def searched_codes(data):
+    """Dropper and raise codes at the end of the search, which must have raised Done."""
     time = data["time"]
     half = mean(time, data["v(vdd)"], time[0], time[-1]) / 2
     if value_at(time, data["v(done)"], time[-1]) < half:
-        raise MeasureError("the search at 27 C did not raise Done")
-    return word(int(value_at(time, data[f"v(dropcode{bit})"], time[-1]) > half) for bit in (3, 2, 1, 0))
+        raise MeasureError("the search did not raise Done")
+    return tuple(word(int(value_at(time, data[f"v({name}{bit})"], time[-1]) > half) for bit in CODE_BITS)
+                 for name in ("dropcode", "raisecode"))
 
 
 def hop_undershoot_mv(data):
     time, vddint = data["time"], data["v(vddint)"]
-    settled = mean(time, vddint, time[-1] - QUIET, time[-1])
-    return undershoot_mv(time, vddint, HOP_AT, time[-1], settled)
+    settled = mean(time, vddint, RISE_AT - QUIET, RISE_AT)
+    return undershoot_mv(time, vddint, HOP_AT, RISE_AT, settled)
 
 
 def hop_landing_v(data):
     """Lowest VDDINT while the dropper can still be running; a high value means the hop landed high."""
     return lowest(data["time"], data["v(vddint)"], HOP_AT, HOP_AT + LANDING)
+
+
+def hop_figures(data, name):
+    """Down-hop and up-hop figures of one hop deck, printed under the condition's name."""
+    time, vddint = data["time"], data["v(vddint)"]
+    band = settle_time(time, vddint, HOP_AT, RISE_AT, BAND_LOW, BAND_HIGH)
+    up = settle_time(time, vddint, RISE_AT, time[-1], UPHOP_TARGET * (1 - UPHOP_TOLERANCE),
+                     UPHOP_TARGET * (1 + UPHOP_TOLERANCE))
+    return {f"landing_{name}_v": hop_landing_v(data),
+            f"undershoot_{name}_mv": hop_undershoot_mv(data),
+            f"downhop_{name}_ns": ((RISE_AT - HOP_AT) if band is None else band) * 1e9,
+            f"uphop_settle_{name}_ns": ((time[-1] - RISE_AT) if up is None else up) * 1e9,
+            f"uphop_peak_{name}_v": highest(time, vddint, RISE_AT, time[-1])}
 
 
 def simulate(folder, name, text):
@@ -117,19 +145,18 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
 
         search_header = at_temperature(header, SEARCH_TEMP)
-        simulate(folder, "search", deck("search", search_header, netlist, root, fuse_params(8), SEARCH))
-        code = searched_code(read_table(os.path.join(folder, "search.dat"),
-                                        ["v(vdd)", "v(done)", "v(dropcode3)", "v(dropcode2)", "v(dropcode1)",
-                                         "v(dropcode0)"]))
+        simulate(folder, "search", deck("search", search_header, netlist, root, fuse_params(8, 8), SEARCH))
+        code, raise_code = searched_codes(read_table(os.path.join(folder, "search.dat"), SEARCH_COLUMNS))
         print(f"code = {code}")
+        print(f"raise_code = {raise_code}")
 
         for name, temp in HOP_TEMPS.items():
-            text = deck(f"hop at {temp} C", at_temperature(header, temp), netlist, root, fuse_params(code),
-                        HOP.format(name=name))
+            text = deck(f"hop at {temp} C", at_temperature(header, temp), netlist, root,
+                        fuse_params(code, raise_code), HOP.format(name=name))
             simulate(folder, name, text)
             data = read_table(os.path.join(folder, f"{name}.dat"), ["v(vddint)"])
-            print(f"landing_{name}_v = {hop_landing_v(data):.5f}")
-            print(f"undershoot_{name}_mv = {hop_undershoot_mv(data):.3f}")
+            for figure, value in hop_figures(data, name).items():
+                print(f"{figure} = {value:.5g}")
     except (MeasureError, KeyError, OSError) as error:
         print(f"crosstemp: {error}", file=sys.stderr)
         return 1

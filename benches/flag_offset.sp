@@ -28,7 +28,8 @@ rtrim3  trim3    0  1k
 rtrim2  trim2    0  1k
 rtrim1  trim1    0  1k
 rtrim0  trim0    0  1k
-xdiv    vin vdd 0 vddint level trim4 trim3 trim2 trim1 trim0 fb tap_low tap_high select selectb ldo_divider
+xdiv    vin vdd 0 vddint level trim4 trim3 trim2 trim1 trim0 fb tap_low tap_high tap_low12 tap_high12
++       tap_ov select selectb ldo_divider
 cfb     fb       0  0.2p  $ OTA gate, estimate
 
 * ----------------------------------------------------------------------------
@@ -38,7 +39,7 @@ vpreset preset_s 0  pulse(0 {vdd} 20n 100p 100p 2n 1u)
 rpreset preset_s preset 1k
 vstrobe strobe_s 0  pulse(0 {vdd} 200n 100p 100p 3n 1u)
 rstrobe strobe_s strobe 1k
-xus     vdd 0 tap_low tap_high vref strobe preset flag_low flag_high us_comp
+xus     vdd 0 tap_low tap_high tap_low12 tap_high12 vref strobe preset level flag_low flag_high us_comp
 cflaglo flag_low  0 5f
 cflaghi flag_high 0 5f
 

@@ -8,7 +8,7 @@ ducdrop load-step bench: 0.1 to 2 mA and back at the 0.9 V level
 
 * Trim at its nominal word and the fused reset code, with no search: the step response
 * depends on the loop, not on either trim.
-.param iload=100u acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0
+.param iload=100u acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0 arm=1 fr3=1 fr2=0 fr1=0 fr0=0
 .include benches/stimulus.spice
 
 * down-hop at 3 us

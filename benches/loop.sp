@@ -29,7 +29,7 @@ rtrim0  trim0     vss  1k
 * ----------------------------------------------------------------------------
 * Regulator, leaves as in netlist/ldo.spice with the loop opened at fb
 * ----------------------------------------------------------------------------
-xbias   vin vdd vss pbias nbias pcas ncas ithr bias
+xbias   vin vdd vss pbias nbias pcas ncas ithr iraise iov bias
 xgood   vin vdd vss vref ref good goodb supply_good
 xota    vin vss inp ref amp pbias nbias pcas ncas ldo_ota
 xlag    vin vss amp select selectb onh onl ldo_comp
@@ -37,7 +37,7 @@ xbuffer vin vss amp gate pbias good ldo_buffer
 xpass   vin vddint gate good onh onl ldo_pass
 xneut   vin vdd vss dgate gate neutralizer
 xdiv    vin vdd vss vddint level trim4 trim3 trim2 trim1 trim0 fb tap_low
-+       tap_high select selectb ldo_divider
++       tap_high tap_low12 tap_high12 tap_ov select selectb ldo_divider
 
 * Tian probe
 vprobe  fb  inp  dc 0 ac 1
@@ -60,7 +60,7 @@ cabove  above     vss  5f
 * flag comparators between strobes
 rstrobe strobe    vss  1k
 rpreset preset    vss  1k
-xus     vdd vss tap_low tap_high vref strobe preset flag_low flag_high us_comp
+xus     vdd vss tap_low tap_high tap_low12 tap_high12 vref strobe preset level flag_low flag_high us_comp
 cflaglo flag_low  vss  5f
 cflaghi flag_high vss  5f
 
@@ -68,6 +68,19 @@ cflaghi flag_high vss  5f
 rdrive  drive     vss  1k
 xdriver vdd vss drive dgate drop_driver
 xdrop   vddint dgate vss dropper
+
+* raise string armed at the fused code 1000, raise comparator and over-voltage stop off,
+* raiser held off by its driver
+xrstring vddint vss rthr code3 code2 code1 code0 vdd raise_string
+rrarm   rarm      vss  1k
+xrcomp  vdd vss rthr vref rarm iraise rabove raise_comp
+crabove rabove    vss  5f
+rren    ren       vss  1k
+xov     vdd vss tap_ov vref ren iov over ov_stop
+cover   over      vss  5f
+rrdrive rdrive    vss  1k
+xrdriver vin vdd vss vdd rdrive good nbias rgate raise_driver
+xraiser vin vddint rgate raiser
 
 * ----------------------------------------------------------------------------
 * Load

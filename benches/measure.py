@@ -162,11 +162,11 @@ def word(bits):
 # Search
 # ----------------------------------------------------------------------------
 
-SEARCH_CLOCKS, CLOCK_PERIOD = 14, 1e-6
+SEARCH_CLOCKS, CLOCK_PERIOD = 23, 1e-6
 
 
 def search_end(data, half):
-    """End of the dropper search, 14 clocks after its one SearchStart edge, and 1 if Done rose
+    """End of both searches, SEARCH_CLOCKS after its one SearchStart edge, and 1 if Done rose
     within it. Benches that time hops after the search use the code it kept whether or not Done
     rose; SelectHigh must stay put meanwhile."""
     time = data["time"]

@@ -26,6 +26,14 @@ UPHOP_LOAD = 2e-3
 OVERDRIVES = (0.02, 0.05, 0.1)
 RATE_SCALES = (0.5, 1.0, 2.0)
 DROPPER_V0, DROPPER_DV, DROPPER_POINTS = 0.80, 0.05, 10
+RAISER_V0, RAISER_DV, RAISER_POINTS = 0.80, 0.05, 10
+RAISE_CODE = 8
+RAISE_SLEW = 0.1e9
+
+# Raiser parameters that no block simulation here gives yet: the raise side of hop_ctrl (timeout,
+# strobe) and the over-voltage stop's delay. Each is the value of the design's budget.
+RAISE_ESTIMATES = {"RAISE_TIMEOUT_NS": 8.24195, "RSTROBE_START_NS": 30.0, "RSTROBE_END_NS": 33.0,
+                   "OVER_NS": 0.5}
 PASS_VSG0, PASS_DVSG, PASS_POINTS = 0.30, 0.05, 14
 STEP_LOAD = 100e-6
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
@@ -70,13 +78,14 @@ def dc_deck(vin):
                               ("step", "vdd", TRIM_NOMINAL + 1)):
         lines.append(f"vamd{name} vint d{name} 0")
         lines.append(f"xd{name} vin vdd 0 d{name} {level} {trim_nodes(word)} fb{name} tl{name} th{name} "
-                     f"sel{name} selb{name} ldo_divider")
+                     f"tl12{name} th12{name} tov{name} sel{name} selb{name} ldo_divider")
         lines.append(f"cfb{name} fb{name} 0 0.2p")
     lines += ["", "* dropper, gate at VDD", "vamdrop vint dd 0", "xdrop  dd vdd 0 dropper",
               "", "* pass device at the 1.2 V level, drain mid-hop, gate swept",
               "vpass  vpass 0 1.05", "vgpass gpass 0 1.0", "xpass  vin vpass gpass vin 0 vin ldo_pass"]
     saved = ([f"v(out{code})" for code in range(16)] + [f"i(vam{code})" for code in range(16)]
-             + ["v(outc)", "v(above)", "i(vamdhigh)", "i(vamdlow)", "v(tlhigh)", "v(thhigh)", "v(tlstep)",
+             + ["v(outc)", "v(above)", "i(vamdhigh)", "i(vamdlow)", "v(tlhigh)", "v(thhigh)", "v(tllow)",
+                "v(thlow)", "v(tl12high)", "v(th12high)", "v(tovhigh)", "v(tlstep)",
                 "v(thstep)", "i(vamdrop)"])
     control = [".control", "set wr_singlescale", "set wr_vecnames", "save " + " ".join(saved),
                "dc vint 0.78 1.27 0.001", "wrdata dc.dat " + " ".join(saved),
@@ -90,7 +99,8 @@ def capacitance_deck():
 vvref  vref_s 0 0.6
 rvref  vref_s vref 2k
 vint   vddint 0 dc 1.05 ac 1
-xldo   vin vdd 0 vddint vref 0 vdd {trim_nodes(TRIM_NOMINAL)} tap_low tap_high ithr ldo
+xldo   vin vdd 0 vddint vref 0 vdd {trim_nodes(TRIM_NOMINAL)} tap_low tap_high tap_low12 tap_high12 tap_ov ithr iraise iov nbias
++      good ldo
 xs     vddint 0 thr {code_nodes(HOP_CODE)} vdd thr_string
 xcomp  vdd 0 thr vref vdd ithr above thr_comp
 xdrop  vddint vdd 0 dropper
@@ -139,10 +149,74 @@ def comparator_deck(threshold, gain, slope):
     return "\n".join(lines + control) + "\n", [name for name, _, _ in cases], saved
 
 
+RAISER_DC = """\
+vint   vint   0 0.9
+ibd    vdd    nbd 2u
+xnbd   nbd    nbd 0 0 sg13_hv_nmos w=4u l=2u ng=1
+xrd    vin vdd 0 vdd vdd vin nbd rgate raise_driver
+vamr   vint   rv 0
+xraiser vin rv rgate raiser
+{strings}
+.control
+set wr_singlescale
+set wr_vecnames
+save {saved}
+dc vint 0.78 1.27 0.001
+wrdata raiser_dc.dat {saved}
+.endc
+.end
+"""
+
+
+def raiser_dc_deck():
+    """The raiser with its driver on and the raise string at every code, against VDDINT."""
+    strings = []
+    for code in range(16):
+        strings.append(f"vamrs{code} vint rs{code} 0")
+        strings.append(f"xrs{code} rs{code} 0 rout{code} {code_nodes(code)} vdd raise_string")
+    saved = ["i(vamr)"] + [f"v(rout{code})" for code in range(16)]
+    return SUPPLIES + RAISER_DC.format(strings="\n".join(strings), saved=" ".join(saved)), saved
+
+
+RAISE_PATH = """\
+* VDDINT rising at the raise slew through the code-{code:04b} string into raise_comp, armed at 2 ns; drive_in
+* steps at 20 and 40 ns
+vint   vint   0 pwl(0 0.9 {start:.4e} 0.9 {stop:.4e} 1.3)
+xrs    vint 0 rout {code_nodes} vdd raise_string
+vref   ref_s  0 0.6
+rref   ref_s  rref 2k
+ibias  vdd    ibr 20u
+varm   rarm   0 pwl(0 0 2n 0 2.02n {{vdd}})
+xrc    vdd 0 rout rref rarm ibr above raise_comp
+vin_d  din    0 pwl(0 0 20n 0 20.02n {{vdd}} 40n {{vdd}} 40.02n 0)
+ibd    vdd    nbd 2u
+xnbd   nbd    nbd 0 0 sg13_hv_nmos w=4u l=2u ng=1
+xrd    vin vdd 0 vdd din vdd nbd dgate raise_driver
+vrd    rd_d   0 1.1
+xrr    vin rd_d dgate raiser
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vint) v(rout) v(above) v(din) v(dgate) v(rarm)
+tran 5p 60n
+wrdata raise_path.dat v(vint) v(rout) v(above) v(din) v(dgate) v(rarm)
+.endc
+.end
+"""
+
+
+def raise_path_deck(threshold):
+    """raise_comp on a rising VDDINT and raise_driver on a step of its input."""
+    start = 50e-9 - (threshold - 0.9) / RAISE_SLEW
+    return SUPPLIES + RAISE_PATH.format(code=RAISE_CODE, code_nodes=code_nodes(RAISE_CODE), start=start,
+                                        stop=start + 0.4 / RAISE_SLEW)
+
+
 HOP_PATH = """\
-* select high at 20 ns, low at 400 ns; above falls 3 ns after in copy a and stays high in copy b
+* select high at 20 ns, low at 400 ns; above falls 10 ns after, once the select filter has passed the
+* fall and the dropper has run, in copy a, and stays high in copy b
 vsel   sel_s  0 pwl(0 0 20n 0 20.1n {{vdd}} 400n {{vdd}} 400.1n 0)
-vabove above_s 0 pwl(0 {{vdd}} 403n {{vdd}} 403.05n 0)
+vabove above_s 0 pwl(0 {{vdd}} 410n {{vdd}} 410.05n 0)
 rown   own    0 1k
 rssel  vdd    ssel 1k
 vlevel vddint 0 1.2
@@ -160,7 +234,8 @@ wrdata hop_path.dat {saved}
 HOP_COPY = """\
 rsel{name} sel_s sel{name} 1k
 xh{name} vdd 0 sel{name} ssel own {above} {code} level{name} arm{name} drive{name} strobe{name} preset{name}
-+ c3{name} c2{name} c1{name} c0{name} hop_ctrl
++ c3{name} c2{name} c1{name} c0{name} vdd vdd 0 0 0 0 0 rarm{name} rdrive{name} ren{name} sarm{name}
++ rc3{name} rc2{name} rc1{name} rc0{name} hop_ctrl
 xdrv{name} vdd 0 drive{name} gate{name} drop_driver
 vam{name} vddint dd{name} 0
 xdrop{name} dd{name} gate{name} 0 dropper
@@ -182,7 +257,8 @@ rvref  vref_s vref 2k
 .param lev=0
 vlev   lev_s  0 pwl(0 {{lev*vdd}} 0.3u {{lev*vdd}} 0.3001u {{vdd}} 4.3u {{vdd}} 4.3001u 0)
 rlev   lev_s  level 1k
-xldo   vin vdd 0 ldo_out vref level dgate {trim} tap_low tap_high ithr ldo
+xldo   vin vdd 0 ldo_out vref level dgate {trim} tap_low tap_high tap_low12 tap_high12 tap_ov ithr iraise iov
++      nbias good ldo
 vam    ldo_out vddint 0
 xs     vddint 0 thr {code} vdd thr_string
 xcomp  vdd 0 thr vref vdd ithr above thr_comp
@@ -242,7 +318,7 @@ wrdata hop.dat v(vddint) v(selecthigh)
 
 def transistor_hop_deck(root, code):
     trim = " ".join(f"tr{bit}={(TRIM_NOMINAL >> bit) & 1}" for bit in (4, 3, 2, 1, 0))
-    fuse = " ".join(f"fu{bit}={(code >> bit) & 1}" for bit in (3, 2, 1, 0))
+    fuse = " ".join([f"fu{bit}={(code >> bit) & 1}" for bit in (3, 2, 1, 0)] + ["arm=1 fr3=1 fr2=0 fr1=0 fr0=0"])
     return (f".include {root}/netlist/ducdrop.spice\n"
             + TRANSISTOR_HOP.format(iload=ILOAD, trim=trim, fuse=fuse, root=root, hop=HOP_AT,
                                     edge=HOP_AT + 100e-12, end=HOP_END))
@@ -316,13 +392,17 @@ def divider_parameters(data):
     high = value_at(sweep, data["i(vamdhigh)"], 1.2) / 1.2
     low = value_at(sweep, data["i(vamdlow)"], 0.9) / 0.9
     high_at_low = value_at(sweep, data["i(vamdhigh)"], 0.9) / 0.9
-    tap_low = value_at(sweep, data["v(tlhigh)"], 0.9) / 0.9
-    tap_high = value_at(sweep, data["v(thhigh)"], 0.9) / 0.9
-    stepped = value_at(sweep, data["v(tlstep)"], 0.9) / 0.9
-    if min(high, tap_low, tap_high, stepped) <= 0 or low <= high_at_low:
+    tap_low = value_at(sweep, data["v(tllow)"], 0.9) / 0.9
+    tap_high = value_at(sweep, data["v(thlow)"], 0.9) / 0.9
+    tap_low12 = value_at(sweep, data["v(tl12high)"], 1.2) / 1.2
+    tap_high12 = value_at(sweep, data["v(th12high)"], 1.2) / 1.2
+    tap_over = value_at(sweep, data["v(tovhigh)"], 1.2) / 1.2
+    stepped = value_at(sweep, data["v(tlstep)"], 1.2) / value_at(sweep, data["v(tlhigh)"], 1.2)
+    if min(high, tap_low, tap_high, tap_low12, tap_high12, tap_over, stepped) <= 0 or low <= high_at_low:
         raise MeasureError("divider currents or taps out of range")
     return {"DIVIDER_G_S": high, "BLEED_G_S": low - high_at_low, "TAP_LOW_RATIO": tap_low,
-            "TAP_HIGH_RATIO": tap_high, "TRIM_STEP": tap_low / stepped - 1}
+            "TAP_HIGH_RATIO": tap_high, "TAP_LOW12_RATIO": tap_low12, "TAP_HIGH12_RATIO": tap_high12,
+            "OVER_V": VREF / tap_over, "TRIM_STEP": 1 / stepped - 1}
 
 
 def dropper_parameters(data):
@@ -400,6 +480,44 @@ def comparator_parameters(data, names, gain, slope, offset):
     return values, checks
 
 
+def raiser_parameters(data):
+    """Raiser current table against VDDINT and each raise code's threshold and gain."""
+    sweep = data["time"]
+    result = {"RAISER_V0": RAISER_V0, "RAISER_DV": RAISER_DV}
+    for index in range(RAISER_POINTS):
+        volts = RAISER_V0 + index * RAISER_DV
+        current = -value_at(sweep, data["i(vamr)"], volts)
+        if current <= 0:
+            raise MeasureError(f"the raiser gives no current at {volts:.2f} V")
+        result[f"RAISER_I_{index}"] = current
+    for code in range(16):
+        out = data[f"v(rout{code})"]
+        threshold = level_crossing(sweep, out, VREF)
+        result[f"RAISE_THRESHOLD_{code}_V"] = threshold
+        result[f"RAISE_STRING_GAIN_{code}"] = local_slope(sweep, out, threshold)
+    if any(result[f"RAISE_THRESHOLD_{code + 1}_V"] <= result[f"RAISE_THRESHOLD_{code}_V"] for code in range(15)):
+        raise MeasureError("the raise thresholds do not rise with the code")
+    return result
+
+
+def raise_path_parameters(data):
+    """raise_comp from its input crossing VREF to above at VDD/2, raise_driver both ways."""
+    time = data["time"]
+    half = float(os.environ.get("SIGNOFF_VDD", "1.2")) / 2
+    vin = float(os.environ.get("SIGNOFF_VIN", "1.8"))
+    cross = edge(time, [out - VREF for out in data["v(rout)"]], 0.0, +1, 0.0, "raise string crossing")
+    above = edge(time, data["v(above)"], half, +1, cross, "raise comparator decision")
+    armed = edge(time, data["v(rarm)"], half, +1, 0.0, "raise comparator arm")
+    below = edge(time, data["v(above)"], half, -1, armed, "raise comparator reset")
+    on = edge(time, data["v(din)"], half, +1, 0.0, "driver input rise")
+    gate_on = edge(time, data["v(dgate)"], vin / 2, -1, on, "raiser gate on")
+    off = edge(time, data["v(din)"], half, -1, on, "driver input fall")
+    gate_off = edge(time, data["v(dgate)"], vin / 2, +1, off, "raiser gate off")
+    ns = 1e9
+    return {"RAISE_COMP_NS": (above - cross) * ns, "RAISE_COMP_AREA_VNS": 0.0, "RAISE_COMP_BELOW_NS": (below - armed) * ns,
+            "RAISE_DRIVER_ON_NS": (gate_on - on) * ns, "RAISE_DRIVER_OFF_NS": (gate_off - off) * ns}
+
+
 def edge(time, values, level, direction, after, what):
     found = [t for t in crossings(time, values, level, direction) if t > after]
     if not found:
@@ -428,13 +546,16 @@ def hop_path_parameters(data):
     window_delayed = edge(time, data["v(xha.wd)"], half, +1, window, "delayed window")
     timeout_on = edge(time, data["v(xhb.latch)"], half, +1, fall, "timeout latch set")
     timeout_off = edge(time, data["v(xhb.latch)"], half, -1, timeout_on, "timeout")
+    # Every block after the select filter sees both edges FILTER_NS late, so the delays that the model
+    # adds after its own filtered select are taken from the filtered edges.
+    filtered_rise, filtered_fall = level, fall + (level - rise)
     ns = 1e9
-    return {"FILTER_NS": (level - rise) * ns, "ARM_NS": (t100 - rise) * ns, "ARMED_DELAY_NS": (armed - t100) * ns,
-            "WINDOW_NS": (window_delayed - window) * ns, "SET_NS": (drive_on - fall) * ns,
-            "RESET_NS": (drive_off - above) * ns, "TIMEOUT_NS": (timeout_off - timeout_on) * ns,
-            "STROBE_START_NS": (strobe_on - latch_off) * ns, "STROBE_END_NS": (strobe_off - latch_off) * ns,
-            "PRESET_NS": (preset_off - fall) * ns, "DRIVER_RISE_NS": (gate_on - drive_on) * ns,
-            "DRIVER_FALL_NS": (gate_off - drive_off) * ns}
+    return {"FILTER_NS": (level - rise) * ns, "ARM_NS": (t100 - filtered_rise) * ns,
+            "ARMED_DELAY_NS": (armed - t100) * ns, "WINDOW_NS": (window_delayed - window) * ns,
+            "SET_NS": (drive_on - filtered_fall) * ns, "RESET_NS": (drive_off - above) * ns,
+            "TIMEOUT_NS": (timeout_off - timeout_on) * ns, "STROBE_START_NS": (strobe_on - latch_off) * ns,
+            "STROBE_END_NS": (strobe_off - latch_off) * ns, "PRESET_NS": (preset_off - filtered_fall) * ns,
+            "DRIVER_RISE_NS": (gate_on - drive_on) * ns, "DRIVER_FALL_NS": (gate_off - drive_off) * ns}
 
 
 def fit_loop(time, error, current):
@@ -513,7 +634,14 @@ ORDER = (["VDD_V", "VIN_V", "VREF_V", "LOAD_C_F"] + [f"THRESHOLD_{code}_V" for c
          + ["LEVEL_HIGH_V", "LEVEL_LOW_V", "TRIM_STEP", "TAP_LOW_RATIO", "TAP_HIGH_RATIO", "FLAG_LOW_OFFSET_V",
             "FLAG_HIGH_OFFSET_V", "PASS_VSG0", "PASS_DVSG"]
          + [f"PASS_I_{index}" for index in range(PASS_POINTS)]
-         + ["LOOP_GAIN_PER_NS", "LOOP_ZERO_NS", "TRACK_DELAY_NS", "TRACK_NS", "HOP_WINDOW_NS"])
+         + ["LOOP_GAIN_PER_NS", "LOOP_ZERO_NS", "TRACK_DELAY_NS", "TRACK_NS", "HOP_WINDOW_NS",
+            "TAP_LOW12_RATIO", "TAP_HIGH12_RATIO"]
+         + [f"RAISE_THRESHOLD_{code}_V" for code in range(16)]
+         + [f"RAISE_STRING_GAIN_{code}" for code in range(16)]
+         + ["RAISE_COMP_AREA_VNS", "RAISE_COMP_NS", "RAISE_COMP_BELOW_NS", "RAISE_DRIVER_ON_NS",
+            "RAISE_DRIVER_OFF_NS", "RAISE_TIMEOUT_NS", "RSTROBE_START_NS", "RSTROBE_END_NS", "OVER_V", "OVER_NS",
+            "RAISER_V0", "RAISER_DV"]
+         + [f"RAISER_I_{index}" for index in range(RAISER_POINTS)])
 
 
 def parameter_file(values, corner):
@@ -651,6 +779,16 @@ def block_parameters(folder, header, netlist, root, corner):
         flags = printed(log, ["offset_low_mv", "offset_high_mv"])
         values["FLAG_LOW_OFFSET_V"] = flags["offset_low_mv"] * 1e-3
         values["FLAG_HIGH_OFFSET_V"] = flags["offset_high_mv"] * 1e-3
+
+        # raiser, raise string, raise_comp and raise_driver
+        text, saved = raiser_dc_deck()
+        run(folder, spice(folder, header, netlist, "raiser_dc", "raiser and raise string", text), "raiser_dc")
+        values.update(raiser_parameters(read_table(os.path.join(folder, "raiser_dc.dat"), saved)))
+        text = raise_path_deck(values[f"RAISE_THRESHOLD_{RAISE_CODE}_V"])
+        run(folder, spice(folder, header, netlist, "raise_path", "raise comparator and driver", text), "raise_path")
+        values.update(raise_path_parameters(read_table(os.path.join(folder, "raise_path.dat"),
+                                                       ["v(vint)", "v(rout)", "v(above)", "v(din)", "v(dgate)", "v(rarm)"])))
+        values.update(RAISE_ESTIMATES)
     finally:
         out, err = regulator.communicate()
     log = check_run(folder, "regulator", subprocess.CompletedProcess(command, regulator.returncode, out, err))
@@ -696,7 +834,7 @@ def main():
             model_run(folder, root, "model_uphop", [f"+iload={UPHOP_LOAD}", fuse, f"+rise_ns={stop}",
                                                     f"+stop_ns={stop + 1000}"])
             search_log = model_run(folder, root, "model_search", [f"+iload={ILOAD}", "+fall_ns=-1",
-                                                                  "+start_ns=6200", "+stop_ns=21000"])
+                                                                  "+start_ns=6200", "+stop_ns=30000"])
         finally:
             out, err = hop.communicate()
         check_run(folder, "hop", subprocess.CompletedProcess(command, hop.returncode, out, err))

@@ -23,7 +23,9 @@ rtrim2  trim2    0  1k
 rtrim1  trim1    0  1k
 rtrim0  trim0    0  1k
 
-xldo    vin vdd 0 vddint vref level 0 trim4 trim3 trim2 trim1 trim0 tap_low tap_high ithr ldo
+xldo    vin vdd 0 vddint vref level 0 trim4 trim3 trim2 trim1 trim0 tap_low tap_high tap_low12 tap_high12
++       tap_ov ithr iraise iov
++       nbias good ldo
 
 * ----------------------------------------------------------------------------
 * Next stages at rest and the 1 mA tester load
@@ -40,9 +42,20 @@ cabove  above    0  5f
 
 rstrobe strobe   0  1k
 rpreset preset   0  1k
-xus     vdd 0 tap_low tap_high vref strobe preset flag_low flag_high us_comp
+xus     vdd 0 tap_low tap_high tap_low12 tap_high12 vref strobe preset level flag_low flag_high us_comp
 cflaglo flag_low  0 5f
 cflaghi flag_high 0 5f
+
+xrstring vddint 0 rthr code3 code2 code1 code0 vdd raise_string
+rrarm   rarm     0  1k
+xrcomp  vdd 0 rthr vref rarm iraise rabove raise_comp
+crabove rabove   0  5f
+rren    ren      0  1k
+xov     vdd 0 tap_ov vref ren iov over ov_stop
+cover   over     0  5f
+rrdrive rdrive   0  1k
+xrdriver vin vdd 0 vdd rdrive good nbias rgate raise_driver
+xraiser vin vddint rgate raiser
 
 rdrive  drive    0  1k
 xdriver vdd 0 drive dgate drop_driver

@@ -2,12 +2,14 @@
 * pins.spice  trim, fused code, output loads and the macro
 * ============================================================================
 
-* The deck defines tr4..tr0 and fu3..fu0 (0 or 1) and loads vddint.
+* The deck defines arm, tr4..tr0, fu3..fu0 and fr3..fr0 (0 or 1) and loads vddint.
 
 * ammeter between the pin and the load
 vout  vddint_pin vddint 0
 
-* trim word and fused code
+* Arm, trim word and fused codes
+varm  arm_s 0 {arm*vdd}
+rarm  arm_s arm 1k
 vt4   t4_s 0 {tr4*vdd}
 rt4   t4_s trim4 1k
 vt3   t3_s 0 {tr3*vdd}
@@ -26,13 +28,26 @@ vf1   f1_s 0 {fu1*vdd}
 rf1   f1_s fuse1 1k
 vf0   f0_s 0 {fu0*vdd}
 rf0   f0_s fuse0 1k
+vr3   r3_s 0 {fr3*vdd}
+rr3   r3_s fuser3 1k
+vr2   r2_s 0 {fr2*vdd}
+rr2   r2_s fuser2 1k
+vr1   r1_s 0 {fr1*vdd}
+rr1   r1_s fuser1 1k
+vr0   r0_s 0 {fr0*vdd}
+rr0   r0_s fuser0 1k
 
 * output loads
 cd3   dropcode3 0 5f
 cd2   dropcode2 0 5f
 cd1   dropcode1 0 5f
 cd0   dropcode0 0 5f
+cr3   raisecode3 0 5f
+cr2   raisecode2 0 5f
+cr1   raisecode1 0 5f
+cr0   raisecode0 0 5f
 cdone done 0 5f
 
-xdut vin vdd 0 vddint_pin vref clk resetn selecthigh trim4 trim3 trim2 trim1 trim0
-+ searchstart fuse3 fuse2 fuse1 fuse0 dropcode3 dropcode2 dropcode1 dropcode0 done ducdrop
+xdut vin vdd 0 vddint_pin vref clk resetn selecthigh arm trim4 trim3 trim2 trim1 trim0
++ searchstart fuse3 fuse2 fuse1 fuse0 fuser3 fuser2 fuser1 fuser0
++ dropcode3 dropcode2 dropcode1 dropcode0 raisecode3 raisecode2 raisecode1 raisecode0 done ducdrop

@@ -15,7 +15,10 @@ FIGURES = ("failures", "unknown_outputs")
 CASES = ([f"code_{code:04b}" for code in range(16)]
          + ["all_trip", "none_trip", "stuck_above", "stuck_below", "late_flags", "fuse_code", "selecthigh_high",
             "selecthigh_low", "start_mid_search", "start_last_clock", "reset_during_search", "start_held_in_reset",
-            "reset_values"])
+            "reset_values"]
+         + [f"raise_{code:04b}" for code in range(16)]
+         + ["raise_all_trip", "raise_none_trip", "raise_stuck_above", "raise_stuck_below", "start_mid_raise",
+            "reset_during_raise", "verify_kept_code"])
 
 CASE_LINE = re.compile(r"^(PASS|FAIL) +([a-z0-9_]+) +(\S.*)$")
 FIGURE_LINE = re.compile(r"^(failures|unknown_outputs) = (\d+)$")

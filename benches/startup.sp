@@ -31,7 +31,7 @@ rsel  high_s selecthigh 1k
 rstart 0 searchstart 1k
 
 * trim 10000, fused code 1000
-.param tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0
+.param tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0 arm=1 fr3=1 fr2=0 fr1=0 fr0=0
 .include benches/pins.spice
 
 .control

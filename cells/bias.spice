@@ -1,7 +1,7 @@
 * ============================================================================
 * bias.spice  regulator bias currents, cascode gates and ithr
 * ============================================================================
-.subckt bias vin vdd vss pbias nbias pcas ncas ithr
+.subckt bias vin vdd vss pbias nbias pcas ncas ithr iraise iov
 
 * ----------------------------------------------------------------------------
 * Beta multiplier
@@ -31,9 +31,11 @@ xrp    phigh pcas  vss         rppd         w=1u   l=778u       $ 200 kOhm, 0.2 
 xmc4   pcas  nbias vss   vss   sg13_hv_nmos w=2u   l=2u   ng=1  $ half unit, 1 uA
 
 * ----------------------------------------------------------------------------
-* ithr, 20 uA from VDD
+* ithr, iraise and iov, 20 uA each from VDD
 * ----------------------------------------------------------------------------
 xmt    pmir  nbias vss   vss   sg13_hv_nmos w=4u   l=2u   ng=1  $ unit, 2 uA into the VDD mirror
 xmv    pmir  pmir  vdd   vdd   sg13_lv_pmos w=4u   l=1u   ng=1  $ mirror input
 xmo    ithr  pmir  vdd   vdd   sg13_lv_pmos w=40u  l=1u   ng=10 $ 1:10, saturated down to VSD 0.25 V
+xmor   iraise pmir vdd   vdd   sg13_lv_pmos w=40u  l=1u   ng=10 $ as xmo, raise_comp
+xmoo   iov   pmir  vdd   vdd   sg13_lv_pmos w=40u  l=1u   ng=10 $ as xmo, over-voltage stop
 .ends bias

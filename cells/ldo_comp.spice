@@ -20,6 +20,8 @@ xdmh   comph  onl    comph  vss     sg13_hv_nmos w=4u     l=0.45u ng=1
 xdml   compl  onh    compl  vss     sg13_hv_nmos w=4u     l=0.45u ng=1
 xdmc   comp   shortb comp   vss     sg13_hv_nmos w=4u     l=0.45u ng=1
 xdmo   out    shortb out    vss     sg13_hv_nmos w=4u     l=0.45u ng=1
+xdmcr  comp   shortrb comp  vss     sg13_hv_nmos w=4u     l=0.45u ng=1
+xdmor  out    shortrb out   vss     sg13_hv_nmos w=4u     l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
 * Tracking of the idle Cc
@@ -83,7 +85,7 @@ xmolp1 onl    high    vss   vss     sg13_hv_nmos w=0.5u   l=0.45u ng=1
 xmolp2 onl    highd   vss   vss     sg13_hv_nmos w=0.5u   l=0.45u ng=1
 
 * ----------------------------------------------------------------------------
-* Hop window
+* Hop windows
 * ----------------------------------------------------------------------------
 * For about 27 ns after each fall of the level, out is tied to comp. The
 * dropper swings VDDINT by 0.3 V in a few ns, which pulls the pass gate down
@@ -110,5 +112,26 @@ xmshp2 short  wend    shortp vin    sg13_hv_pmos w=2u     l=0.45u ng=1
 xmsbn  shortb short   vss   vss     sg13_hv_nmos w=0.5u   l=0.45u ng=1
 xmsbp  shortb short   vin   vin     sg13_hv_pmos w=1u     l=0.45u ng=1
 xmtie  out    short   comp  vss     sg13_hv_nmos w=8u     l=0.45u ng=2 $ 1 kOhm against the 24 kOhm Rc
+
+* The same window after each rise. The raiser lands VDDINT within a few ns while
+* the OTA still sees the 0.9 V error, and through Rc alone it then pulled the pass
+* on and lifted the landing by 12 to 36 mV.
+xmwchr wchgr  selectb vin   vin     sg13_hv_pmos w=1u     l=0.45u ng=1 $ charge switch, rppd sets the slope
+xrwinr wchgr  wcapr   vss           rppd         w=0.5u   l=116u      $ 60 kOhm with 0.45 pF, 27 ns
+xcwinr wcapr  vss                   cap_cmim     w=17.3u  l=17.3u     $ 0.45 pF
+xmwrsr wcapr  selectb vss   vss     sg13_hv_nmos w=1u     l=0.45u ng=1 $ fast reset
+xmwir1 wendrb wcapr   vss   vss     sg13_hv_nmos w=0.5u   l=1u    ng=1 $ long L against crowbar current on the slow ramp
+xmwipr wendrb wcapr   vin   vin     sg13_hv_pmos w=1u     l=1u    ng=1 $ long L against crowbar current on the slow ramp
+xmwirq wendr  wendrb  vss   vss     sg13_hv_nmos w=0.5u   l=0.45u ng=1
+xmwipq wendr  wendrb  vin   vin     sg13_hv_pmos w=1u     l=0.45u ng=1
+
+* shortr = NOT (selectb OR wendr)
+xmsrn1 shortr selectb vss   vss     sg13_hv_nmos w=0.5u   l=0.45u ng=1
+xmsrn2 shortr wendr   vss   vss     sg13_hv_nmos w=0.5u   l=0.45u ng=1
+xmsrp1 shortrp selectb vin  vin     sg13_hv_pmos w=2u     l=0.45u ng=1
+xmsrp2 shortr wendr   shortrp vin   sg13_hv_pmos w=2u     l=0.45u ng=1
+xmsrbn shortrb shortr vss   vss     sg13_hv_nmos w=0.5u   l=0.45u ng=1
+xmsrbp shortrb shortr vin   vin     sg13_hv_pmos w=1u     l=0.45u ng=1
+xmtier out    shortr  comp  vss     sg13_hv_nmos w=8u     l=0.45u ng=2 $ as xmtie
 
 .ends ldo_comp

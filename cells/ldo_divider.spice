@@ -2,7 +2,7 @@
 * ldo_divider.spice  compensated feedback divider, trim and level select
 * ============================================================================
 .subckt ldo_divider vin vdd vss vddint level trim4 trim3 trim2 trim1 trim0
-+ fb tap_low tap_high select selectb
++ fb tap_low tap_high tap_low12 tap_high12 tap_ov select selectb
 
 * ----------------------------------------------------------------------------
 * Trim chain
@@ -31,8 +31,11 @@ xmsw0  top    gate0 chain0 vddint sg13_lv_pmos w=20u l=0.13u ng=4 $ about 100 Oh
 xrtop  top      tap_low  vss   rppd w=1u l=271.68u  $ 69.9 kOhm, less the switch resistance at 10000
 xrlow  tap_low  fb09     vss   rppd w=1u l=7.01u    $ 1.87 kOhm, flag 10 mV below 0.9 V
 xrmid  fb09     tap_high vss   rppd w=1u l=10.37u   $ 2.73 kOhm, flag 15 mV above 0.9 V
-xrhigh tap_high fb12     vss   rppd w=1u l=151.27u  $ 38.9 kOhm
-xrbot  fb12     vss      vss   rppd w=1u l=486.26u  $ 125 kOhm, half of 250 kOhm
+xrhigh tap_high tap_ov vss   rppd w=1u l=130.13u  $ 33.5 kOhm
+xrov   tap_ov   tap_low12 vss  rppd w=1u l=16.78u   $ 4.38 kOhm, over-voltage stop at 1.15 V
+xrlow12 tap_low12 fb12   vss   rppd w=1u l=3.82u    $ 1.05 kOhm, flag 10 mV below 1.2 V
+xrhigh12 fb12   tap_high12 vss rppd w=1u l=3.75u    $ 1.03 kOhm, flag 10 mV above 1.2 V
+xrbot  tap_high12 vss    vss   rppd w=1u l=482.28u  $ 124 kOhm, with the part above half of 250 kOhm
 
 * ----------------------------------------------------------------------------
 * Tap capacitors
@@ -99,6 +102,38 @@ xmtfb121  swfb121  trim1     vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ hv, so a
 xmtfb122  swfb122  trim2     vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ hv, so an off switch stays off when its plate dips below ground
 xmtfb123  swfb123  trim3     vss vss sg13_hv_nmos w=1u   l=0.45u ng=1 $ hv, so an off switch stays off when its plate dips below ground
 xmtfb124  swfb124  trim4     vss vss sg13_hv_nmos w=2u   l=0.45u ng=1 $ hv, so an off switch stays off when its plate dips below ground
+
+* tap_low12
+xcuplow12  vddint    tap_low12  cap_cmim w=44.67u l=44.67u $ 3 pF
+xcdnlow12  tap_low12 vss        cap_cmim w=41.76u l=41.76u $ 2.62 pF, ratio at 00000 less its StrongARM
+xctlow120  tap_low12 swlow120   cap_cmim w=3.28u  l=3.28u  $ 1 x 16.7 fF
+xctlow121  tap_low12 swlow121   cap_cmim w=4.66u  l=4.66u  $ 2 x 16.7 fF
+xctlow122  tap_low12 swlow122   cap_cmim w=6.61u  l=6.61u  $ 4 x 16.7 fF
+xctlow123  tap_low12 swlow123   cap_cmim w=9.37u  l=9.37u  $ 8 x 16.7 fF
+xctlow124  tap_low12 swlow124   cap_cmim w=13.28u l=13.28u $ 16 x 16.7 fF
+xmtlow120  swlow120  trim0      vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ hv, so an off switch stays off when its plate dips below ground
+xmtlow121  swlow121  trim1      vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ hv, so an off switch stays off when its plate dips below ground
+xmtlow122  swlow122  trim2      vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ hv, so an off switch stays off when its plate dips below ground
+xmtlow123  swlow123  trim3      vss vss sg13_hv_nmos w=1u   l=0.45u ng=1 $ hv, so an off switch stays off when its plate dips below ground
+xmtlow124  swlow124  trim4      vss vss sg13_hv_nmos w=2u   l=0.45u ng=1 $ hv, so an off switch stays off when its plate dips below ground
+
+* tap_high12
+xcuphigh12 vddint     tap_high12 cap_cmim w=44.67u l=44.67u $ 3 pF
+xcdnhigh12 tap_high12 vss        cap_cmim w=42.52u l=42.52u $ 2.72 pF, ratio at 00000 less its StrongARM
+xcthigh120 tap_high12 swhigh120  cap_cmim w=3.31u  l=3.31u  $ 1 x 16.9 fF
+xcthigh121 tap_high12 swhigh121  cap_cmim w=4.70u  l=4.70u  $ 2 x 16.9 fF
+xcthigh122 tap_high12 swhigh122  cap_cmim w=6.67u  l=6.67u  $ 4 x 16.9 fF
+xcthigh123 tap_high12 swhigh123  cap_cmim w=9.45u  l=9.45u  $ 8 x 16.9 fF
+xcthigh124 tap_high12 swhigh124  cap_cmim w=13.39u l=13.39u $ 16 x 16.9 fF
+xmthigh120 swhigh120  trim0      vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ hv, so an off switch stays off when its plate dips below ground
+xmthigh121 swhigh121  trim1      vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ hv, so an off switch stays off when its plate dips below ground
+xmthigh122 swhigh122  trim2      vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 $ hv, so an off switch stays off when its plate dips below ground
+xmthigh123 swhigh123  trim3      vss vss sg13_hv_nmos w=1u   l=0.45u ng=1 $ hv, so an off switch stays off when its plate dips below ground
+xmthigh124 swhigh124  trim4      vss vss sg13_hv_nmos w=2u   l=0.45u ng=1 $ hv, so an off switch stays off when its plate dips below ground
+
+* tap_ov, untrimmed: a safety stop needs no better than the 4.4 % of the trim range
+xcupov     vddint    tap_ov     cap_cmim w=31.57u l=31.57u $ 1.5 pF
+xcdnov     tap_ov    vss        cap_cmim w=29.78u l=29.78u $ 1.34 pF, ratio at 10000 less the ov_stop input
 
 * ----------------------------------------------------------------------------
 * Level select

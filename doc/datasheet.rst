@@ -13,9 +13,19 @@ driver lands VDDINT between 0.870 V and 0.915 V. The threshold is one of 16 code
 and the technique is the quick dropper of "VDD-Hopping Accelerators for On-Chip Power Supply Circuit to Achieve
 Nanosecond-Order Transient Time" (Onizuka et al., Section III).
 
-The code is trimmed on chip. A successive-approximation search clocked at 1 MHz fires trial hops and keeps the
-lowest code whose hop does not trip a StrongARM flag set 10 mV below the settled 0.9 V. The search is
-SystemVerilog mapped to sg13g2_stdcell; every other block is hand-written transistor-level SPICE.
+The way back up is the quick raiser of the same paper (Section II). An hv PMOS from VIN, held at about 19 mA by
+a replica on its gate, charges VDDINT from 0.9 V and is turned off by a second continuous-time comparator at a
+threshold below 1.2 V, so that its own turn-off delay carries VDDINT to the 1.2 V level. An over-voltage stop on
+a divider tap at 1.15 V ends any raise whose comparator has failed.
+
+Both codes are trimmed on chip. A successive-approximation search clocked at 1 MHz fires trial hops and keeps
+the lowest dropper code whose hop does not trip a StrongARM flag set 10 mV below the settled 0.9 V, then the
+highest raise code whose up-hop does not trip a flag 10 mV above 1.2 V. The search is SystemVerilog mapped to
+sg13g2_stdcell; every other block is hand-written transistor-level SPICE.
+
+Arm selects the mode. With Arm high both hop comparators are armed at the level they serve, and each SelectHigh
+edge is a hop of a few nanoseconds. With Arm low both are off, the raise string is unbiased, and the regulator
+alone moves VDDINT between the levels in a few hundred nanoseconds at the lowest supply current.
 
 The blocks are shown below. The regulator runs from VIN, the hop path and the logic from VDD.
 
@@ -33,9 +43,10 @@ The blocks are shown below. The regulator runs from VIN, the hop path and the lo
                                 └──► us_comp ─► flag_low, flag_high    │
                                                                        │
    VDDINT ─► thr_string (code) ─► thr_comp ─► hop_ctrl ─► drop_driver ─► dropper
-                                                ▲   │ strobe, preset ─► us_comp
-   SelectHigh ──────────────────────────────────┘   │ level ─► ldo_divider, ldo_comp, ldo_pass
-   CLK, ResetN, SearchStart, FuseCode ─► search ◄── flags ─► DropCode, Done
+   VDDINT ─► raise_string (code) ─► raise_comp ─►  │ │ ─► raise_driver ─► raiser (VIN to VDDINT)
+   tap at 1.15 V ─► ov_stop ───────────────────────┘ │ strobe, preset, level ─► us_comp (flags of both levels)
+   SelectHigh (filtered both ways), Arm ─────────────┘ level ─► ldo_divider, ldo_comp, ldo_pass
+   CLK, ResetN, SearchStart, FuseCode, FuseRaise ─► search ◄── flags ─► DropCode, RaiseCode, Done
 
 2. Pins
 =======
@@ -81,27 +92,40 @@ The pins of the macro are listed below.
    * - SelectHigh
      - input
      - VDD
-     - 1 selects 1.2 V, 0 selects 0.9 V; a falling edge fires the dropper
+     - 1 selects 1.2 V, 0 selects 0.9 V; a falling edge fires the dropper and a rising edge the raiser
+   * - Arm
+     - input
+     - VDD
+     - 1 arms the dropper's comparator at the 1.2 V level and the raiser's at the 0.9 V level; with 0 both
+       are off and the regulator alone makes each level change
    * - Trim[4:0]
      - input
      - VDD
-     - output trim word, 0.28 % a step, 10000 nominal
+     - output trim word, 0.224 % a step as simulated, 10000 nominal
    * - SearchStart
      - input
      - VDD
-     - a rising edge starts the dropper search
+     - a rising edge starts the dropper search and then the raise search
    * - FuseCode[3:0]
      - input
      - VDD
      - dropper code from reset until a search starts (1000 untrimmed)
+   * - FuseRaise[3:0]
+     - input
+     - VDD
+     - raise code from reset until the raise search starts (1000 untrimmed)
    * - DropCode[3:0]
      - output
      - VDD
      - dropper code in use
+   * - RaiseCode[3:0]
+     - output
+     - VDD
+     - raise code in use
    * - Done
      - output
      - VDD
-     - the search has finished and its verification hop landed inside 0.890 to 0.915 V
+     - both searches have finished and each verification landed inside its band (section 5.2)
 
 The supplies may come up in either order. The pass device stays off until VDD is good.
 
@@ -358,11 +382,20 @@ with VIN up) are shown below, from the run above, drawn by doc/curves.py.
 5.1 Down-hop and up-hop
 -----------------------
 
-A falling SelectHigh is a request for 0.9 V. The threshold comparator is armed while the level is 1.2 V, and a
-falling select sets the dropper latch. The dropper conducts until the comparator sees VDDINT cross the threshold
+Every block of the hop control sees SelectHigh through a filter that delays each edge by about 3.5 ns and drops
+a pulse of either polarity that is shorter, so a glitch of 2 ns or less moves neither the level nor VDDINT.
+
+A falling SelectHigh is a request for 0.9 V. The threshold comparator is armed while the level is 1.2 V, and the
+filtered fall sets the dropper latch. The dropper conducts until the comparator sees VDDINT cross the threshold
 of the code in use, and the driver then turns it off. VDDINT lands between 0.870 V and 0.915 V, the regulator
-takes over at the 0.9 V level, and the StrongARM flags are strobed shortly after the dropper is released. A
-rising SelectHigh returns the level to 1.2 V through the regulator alone.
+takes over at the 0.9 V level, and the StrongARM flags are strobed shortly after the dropper is released.
+
+A rising SelectHigh is the mirror. The raise comparator is armed while the level is 0.9 V, and the filtered rise
+sets the raiser latch. The raiser conducts until the raise comparator sees VDDINT cross the raise threshold, or
+the over-voltage stop or a 6 ns timeout ends it. VDDINT lands near 1.2 V, the regulator takes over with its lag
+network tied for about 27 ns, and the flags of the 1.2 V level are strobed 30 ns after the raiser is released.
+The two latches can never be set together. With Arm low neither comparator is armed and the regulator alone
+makes each level change.
 
 The timing of the hop control is given below. The values were measured on the transistor circuits of hop_ctrl,
 drop_driver and dropper by the model bench's block simulation at typical (``signoff sim signoff/ducdrop.toml
@@ -403,14 +436,25 @@ model --corner typical``, the run that wrote model/params_typical.svh).
 5.2 Search sequence
 -------------------
 
-The search is a successive approximation from the most significant bit, clocked by CLK at 1 MHz. ResetN
-clears it, and DropCode then follows FuseCode. A rising SearchStart, synchronised, hands the select to the
-logic, which starts from code 1111 and holds the select high for one clock. For each bit from the MSB the trial
-code is the kept code with that bit cleared. The logic drives the select low for one clock, the hop fires, the
-flags are strobed, and the bit stays cleared if flag_low did not trip. After four trials a verification hop is
-fired at the found code. Done rises only if that hop tripped neither flag, that is, if it landed inside 0.890 to
-0.915 V. Otherwise Done stays low and DropCode shows the code that failed. SelectHigh owns the select again when
-the search ends, so VDDINT then follows SelectHigh.
+The search runs in two phases, clocked by CLK at 1 MHz. ResetN clears it, and DropCode and RaiseCode then follow
+FuseCode and FuseRaise. A rising SearchStart, synchronised, hands the select to the logic.
+
+The dropper phase is a successive approximation from code 1111 and the most significant bit. The select is high
+for one clock, then low for one clock: the trial hop fires at the kept code with that bit cleared, the flags are
+strobed, and the bit stays cleared if flag_low did not trip. After four trials a verification hop is fired at
+the found code.
+
+The raise phase follows at once, from the 0.9 V level that the dropper's verification left. Each trial is an
+up-hop at the kept raise code with the next bit set, from code 0000 and the most significant bit; the flags of
+the 1.2 V level are strobed 30 ns after the raiser is released, and the bit stays set if flag_high did not trip.
+Each trial but the last is followed by a clock of down-hop at the dropper's code, and after four trials a
+verification up-hop is fired at the found raise code.
+
+A phase whose trials kept a code checks at its verification only the flag on the other side of its band,
+because its own flag already passed at that code and a repeat can differ by a fraction of a mV. A phase that
+kept no trial checks both. Done rises only if both verifications passed, 21.7 clocks after SearchStart;
+otherwise Done stays low and the codes show the result that failed. SelectHigh owns the select again when the
+search ends, so VDDINT then follows SelectHigh.
 
 A SearchStart rise while a search runs is ignored, and so is a SearchStart held high through the reset. A new
 search starts only from a rise seen after SearchStart has been low while the logic is idle.
@@ -515,22 +559,21 @@ section 4, drawn by doc/curves.py.
 8. Production trim
 ==================
 
-Each part is trimmed in three steps, in the order below. The steps follow the system bench, which trims and
+Each part is trimmed in four steps, in the order below. The steps follow the system bench, which trims and
 searches each mismatch sample the same way.
 
-1. **Output word from a tester reading.** With Trim at 10000, SelectHigh high, a 1 mA load and VREF at 0.6 V,
-   read VDDINT after it has settled. The word is 16 + round((1 - V_read / 1.2 V) / 0.0028), limited to 0 to 31,
-   and is applied to Trim[4:0] from then on. One step moves VDDINT by about 0.28 % (3.4 mV at 1.2 V), so the
-   reading needs a resolution of 1 mV or better. The model bench's simulation of the divider gives 0.224 % a
-   step at typical, so a word away from 10000 corrects about a fifth less than the formula intends. In the run
-   of section 4 every corner read within half a step of 1.2 V and kept 10000.
-2. **Dropper search.** With the word applied, a 0.1 mA load, CLK at 1 MHz and SelectHigh held at either level,
-   release ResetN with SearchStart low, and then raise SearchStart. Read DropCode and Done 14 clocks after
-   SearchStart (the search ends after about 12.3 clocks). Done high means that the verification hop landed
-   inside 0.890 to 0.915 V. A part that ends with Done low may be searched again, once SearchStart has been
-   low for at least three clocks after the search ended, or rejected.
-3. **Code to fuse.** Fuse DropCode into the fuses that drive FuseCode[3:0]. After each power-up and reset the
-   macro then hops with that code and no search is needed.
+1. **Output word from a tester reading.** With Trim at 10000, Arm and SelectHigh high, a 1 mA load and VREF at
+   0.6 V, read VDDINT after it has settled. The word is 16 + round((1 - V_read / 1.2 V) / 0.00224), limited to 0
+   to 31, and is applied to Trim[4:0] from then on. One step moves VDDINT by 0.224 % as simulated (2.7 mV at
+   1.2 V), so the reading needs a resolution of 1 mV or better.
+2. **Dropper search.** With the word applied, Arm high, a 0.1 mA load, CLK at 1 MHz and SelectHigh held at
+   either level, release ResetN with SearchStart low, and then raise SearchStart.
+3. **Raise search.** It follows the dropper search without any action. Read DropCode, RaiseCode and Done 23
+   clocks after SearchStart (the search ends after 21.7 clocks). Done high means that both verification hops
+   passed. A part that ends with Done low may be searched again, once SearchStart has been low for at least
+   three clocks after the search ended, or rejected.
+4. **Codes to fuse.** Fuse DropCode into the fuses that drive FuseCode[3:0] and RaiseCode into those that drive
+   FuseRaise[3:0]. After each power-up and reset the macro then hops with those codes and no search is needed.
 
 The undershoot at the untrimmed reset code 1000 is given in section 4 beside the trimmed figure.
 

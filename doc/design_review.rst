@@ -576,3 +576,168 @@ loop moves, and its up-hop slows by four fifths. The down-hop, which the dropper
 
 With the fault the loop bench gives a phase margin of 26.0, 25.8 and 27.8 degrees at typical, slow_cold and
 fast_hot (a scratch run of the loop bench on the patched copy), against at least 50.
+
+10. Review of the macro as built and of the raiser plan
+========================================================
+
+Findings H1 to H11 come from a review of the macro as built, J1 to J5 from a review of the raiser and catcher
+plan made before any of it was designed; both were made by reading and hand calculation, with some cases
+measured on the landed macro. The table gives each finding with the fix that now stands and the run that
+covers it. A finding marked *to come* belongs to the load-step catchers (H1, H9, H10), the offset budgets
+(H11) or the layout of the hop core (H8), which this cut does not build; each is also listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - A load step of 0.1 to 2 mA in 10 ns moves VDDINT by 0.38 to 0.5 V at either level, to 1.61 V after a
+       release at the 1.2 V level.
+     - The domain's lv devices see 1.6 V on an ordinary load change.
+     - Load-step catchers on weak sections of the raiser and the dropper (architecture, section 11).
+     - To come; load_step still printed.
+   * - H2
+     - A 1 ns low pulse on SelectHigh at 1.2 V dropped VDDINT to 1.108 V, 2 ns to 1.003 V.
+     - A glitch browns out a DSP at 1.2 V.
+     - hop_ctrl filters both edges of the select by about 3.5 ns and keeps the last edge that lasted in a
+       latch, so a pulse of either polarity of 2 ns or less reaches no block (K1).
+     - select_pulses: select_glitch and select_glitch_activations at every corner.
+   * - H3
+     - Up-hops overshoot and stay outside 1.5 % of 1.2 V for 381 to 391 ns at 1 mA and 717 to 893 ns at
+       0.1 mA.
+     - VDDINT leaves its band on every up-hop.
+     - The quick raiser with a searched threshold; the hop window of ldo_comp also follows each rise (K4).
+     - system: uphop_settle, uphop_settle_mismatch and uphop_peak; uphop_settle_light.
+   * - H4
+     - The verification hop can trip the flag that its own trial passed by a fraction of a mV, and the
+       model's yield run left out the OTA offset.
+     - Good parts fail production trim.
+     - A phase that kept a trial ignores its own keep flag at verification and needs the other flag clear;
+       make model-mc draws the OTA's and raise_comp's offsets too.
+     - search_rtl case verify_kept_code; make model-mc (results/model_search_mc.md).
+   * - H5
+     - Datasheet figures name runs whose records hold only their tables.
+     - Figures cannot be checked.
+     - To come with the records of every figure.
+     - To come.
+   * - H6
+     - The trim step is published and used as 0.28 %, against 0.224 % as simulated.
+     - A part read 1.4 % low is left 0.28 % low.
+     - The tester formula of every bench and the datasheet use 0.224 % a step.
+     - accuracy at every corner and under mismatch.
+   * - H7
+     - The datasheet gives 0.890 to 0.915 V as Done's band; the model puts the flags at 0.8937 and 0.9183 V.
+     - A tester screens against wrong limits.
+     - The datasheet gives the flag levels that the model bench takes from the divider at typical, at both
+       levels.
+     - model bench (TAP_LOW_RATIO, TAP_HIGH_RATIO, TAP_LOW12_RATIO, TAP_HIGH12_RATIO).
+   * - H8
+     - No guard rings, a narrow comparator rail, the four hop-core blocks never placed together.
+     - Substrate injection and electromigration.
+     - To come with the hop core's layout.
+     - To come.
+   * - H9
+     - 551.5 uA less the load with the threshold comparator armed.
+     - Efficiency of a 2 mA domain.
+     - To come with the catchers' armed-current row.
+     - To come.
+   * - H10
+     - A down-hop 1 or 2 us after a 0.1 to 1 mA step sags to 0.70 to 0.86 V.
+     - A DSP that speeds up and then hops down sees 0.70 V.
+     - To come with the catchers.
+     - To come.
+   * - H11
+     - One part in 40 keeps a code that lands at 0.879 V.
+     - About 1 part in 40 misses the down-hop.
+     - To come with the flags' offset budget.
+     - To come.
+   * - J1
+     - A raise whose comparator is dead runs on, past 1.32 V within 2.6 ns at fast_hot.
+     - Overstresses every lv device on VDDINT.
+     - raise_comp reads "above" unbiased or without its bias current; an over-voltage stop on a divider tap at
+       1.15 V, biased while the raiser latch is set, resets the latch; a 6 ns timeout behind both.
+     - Planted fault raise_comp_stuck against uphop_peak; raise_safety at fast_hot.
+   * - J2
+     - The landing moves about 25 mV over VIN at a fixed code, and the over-travel of 160 to 250 mV must be
+       covered by the code range.
+     - A part trimmed at 1.8 V fails at either end of VIN.
+     - The raiser current is set by a local reference through a replica on its gate, so it moves under 2 %
+       over VIN and about 2.5 % over the corners (K6); the raise string spans the thresholds the corners
+       need.
+     - raiser_current and raiser_vin; crosssupply rows.
+   * - J3
+     - The high flag is a fixed 0.915 V tap, so every raise trial trips; no strobe follows a rise.
+     - Blocks the raise search and Done.
+     - Flag taps at 1.19 and 1.21 V, each with its own StrongARM, muxed by the level (K2); a strobe 30 ns
+       after the raiser is released (K5); the hop window on rises (K4); function's clock count 23.
+     - system: function at every corner.
+   * - J4
+     - The catch window has no room at 0.9 V.
+     - Breaks the load-step row.
+     - To come with the catchers.
+     - To come.
+   * - J5
+     - CI time is spent already.
+     - CI runs over its time.
+     - The up-hops at 0.1, 1 and 2 mA come from the system bench's own search (the raise verification is the
+       0.1 mA up-hop); the system run starts its search at 3.2 us.
+     - CPU time, below.
+
+11. Changes made while building the raiser
+==========================================
+
+The raiser added the following to the architecture. Each change answers the case given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - A select pulse of 1 or 2 ns of either polarity must fire nothing, and the rise filter alone let a low
+       glitch at 1.2 V set the dropper latch and drop the level.
+     - Browns out the domain (H2).
+     - One filter for both edges: an RC timer for each edge, about 3.5 ns at typical, and a NOR latch. Every
+       block after the mux sees the filtered select, so each hop starts about 3.5 ns later.
+     - select_glitch, select_glitch_activations; downhop and downhop_fast still met.
+   * - K2
+     - With the flag taps switched by the level through the divider's VIN-side level shifter, whose pull-ups
+       are weak, the StrongARM inputs floated for some ns after each fall; the taps read up to 64 mV off at
+       the strobe and every dropper trial tripped.
+     - Blocks the search.
+     - us_comp has four StrongARMs, one on each tap of both levels, and a mux on the level picks the flags.
+       Each tap keeps the load its MIM ratio allows for.
+     - system: tap_error_mv at every strobe, function.
+   * - K3
+     - The raise string, like the threshold string, is a load on VDDINT; off at each level change it would be
+       a load step, and on with Arm low it would take 14 uA of the quiescent budget.
+     - Quiescent row and landings.
+     - The raise string is biased whenever Arm is high, at both levels.
+     - quiescent (Arm low); system.
+   * - K4
+     - At the raiser's landing the OTA still sees the 0.9 V error and pulled the pass on through Rc.
+     - Lifts the landing by 12 to 36 mV (J3).
+     - ldo_comp ties the OTA output to Cc for about 27 ns after each rise, as after each fall.
+     - uphop_settle, uphop_peak.
+   * - K5
+     - A strobe 3 ns after the raiser's release reads the landing before the regulator has moved.
+     - The raise search keeps a code whose up-hop the regulator then lifts.
+     - A second strobe 30 to 33 ns after the raiser's release, after the hop window; preset at both edges.
+     - system: raise_peak_v and function.
+   * - K6
+     - Referred to the bias cell's unit current, the raiser gave 14.9 mA at slow_cold and 32 mA at fast_hot
+       and moved 9.1 % over VIN at fast_hot.
+     - Raise row and landing over VIN (J2).
+     - The gate is pulled by a current sink through a one-fifth replica on the gate; the sink is set by an lv
+       NMOS VGS across an rppd, whose corner moves cancel, so the raiser gives 18.8 to 19.3 mA at every
+       corner.
+     - raiser bench: raiser_current, raiser_vin, raise_driver_delay.

@@ -7,16 +7,21 @@
 module ducdrop_model #(
   parameter real OFFSET_THR_V  = 0.0,
   parameter real OFFSET_LOW_V  = 0.0,
-  parameter real OFFSET_HIGH_V = 0.0
+  parameter real OFFSET_HIGH_V  = 0.0,
+  parameter real OFFSET_OTA_V   = 0.0,
+  parameter real OFFSET_RAISE_V = 0.0
 ) (
   input  real        iload,
   input  logic       clk,
   input  logic       resetn,
   input  logic       selecthigh,
+  input  logic       arm,
   input  logic [4:0] trim,
   input  logic       searchstart,
   input  logic [3:0] fuse,
+  input  logic [3:0] fuse_raise,
   output logic [3:0] dropcode,
+  output logic [3:0] raisecode,
   output logic       done,
   output real        vddint
 );
@@ -33,15 +38,19 @@ module ducdrop_model #(
   // ==========================================================================
 
   logic select, own;
-  logic sel, sel_filtered, request, hold, arm, t100, armed;
+  logic sel, sel_f, sel_f_late, request, hold, bias, t100, armed;
   logic level, window, window_delayed, clear;
   logic set_request, latch, fired, timeout, above_seen, drive, gate;
-  logic released, strobe_start, strobe_end, strobe;
-  logic preset_end, preset;
+  logic rhold, raise_bias, rt100, rarmed, rwindow, rwindow_delayed, rclear;
+  logic rset_request, rlatch, rfired, rtimeout, raise_above_seen, rdrive, rgate;
+  logic released, strobe_start, strobe_end, drop_strobe;
+  logic rreleased, rstrobe_start, rstrobe_end, raise_strobe, strobe;
+  logic preset;
   logic above, comparator;
+  logic raise_above, raise_comparator, over;
   logic flag_low, flag_high;
-  logic level_low_long, hop_window;
-  real  threshold_v;
+  logic hop_window;
+  real  threshold_v, raise_threshold_v;
 
   // ==========================================================================
   // Search
@@ -54,9 +63,11 @@ module ducdrop_model #(
     .flag_low   (flag_low),
     .flag_high  (flag_high),
     .fuse       (fuse),
+    .fuse_raise (fuse_raise),
     .select     (select),
     .own        (own),
     .code       (dropcode),
+    .raise_code (raisecode),
     .done       (done)
   );
 
@@ -64,56 +75,62 @@ module ducdrop_model #(
   // Hop control
   // ==========================================================================
 
-  // power-up state: disarmed, no request, dropper latch clear
+  // power-up state: disarmed, no request, both latches clear
   initial begin
     hold    = 1'b0;
+    rhold   = 1'b0;
     request = 1'b0;
     latch   = 1'b0;
     fired   = 1'b0;
+    rlatch  = 1'b0;
+    rfired  = 1'b0;
   end
 
-  // select multiplexer
+  // select multiplexer and its filter; a pulse of either polarity shorter than FILTER_NS is dropped
   assign sel = own ? select : selecthigh;
+  assign #(FILTER_NS, FILTER_NS) sel_f = sel;
 
-  // level: a rise must last FILTER_NS, and a request keeps 1.2 V until the armed timer
-  assign #(FILTER_NS, 0) sel_filtered = sel;
-
-  always @(sel_filtered or hold)
-    if (sel_filtered)
+  // level: a request keeps 1.2 V until the armed timer
+  always @(sel_f or hold)
+    if (sel_f)
       request = 1'b1;
     else if (!hold)
       request = 1'b0;
 
-  assign level = sel_filtered | (request & ~t100);
+  assign level = sel_f | (request & ~t100);
+
+  // ------------------------------------------------------------------------
+  // Dropper side
+  // ------------------------------------------------------------------------
 
   // arm hold, set by a high select and cleared once a fall has been served
-  always @(sel or clear)
-    if (sel)
+  always @(sel_f or clear)
+    if (sel_f)
       hold = 1'b1;
     else if (clear)
       hold = 1'b0;
 
-  assign arm = hold;
+  assign bias = hold & arm;
   assign #(ARM_NS, 0) t100 = hold;
   assign #(ARMED_DELAY_NS, 0) armed = t100;
 
-  assign window = armed & ~sel;
+  assign window = armed & ~sel_f;
   assign #(WINDOW_NS, 0) window_delayed = window;
   assign clear = window_delayed & ~latch;
 
   // dropper latch, reset dominant
-  assign #(SET_NS, 0) set_request = armed & ~sel & ~fired;
+  assign #(SET_NS, 0) set_request = armed & ~sel_f & ~fired & ~rlatch;
   assign #(TIMEOUT_NS, 0) timeout = latch;
   assign #(RESET_NS) above_seen = above;
 
-  always @(set_request or above_seen or timeout or sel)
-    if (!above_seen || timeout || sel)
+  always @(set_request or above_seen or timeout or sel_f)
+    if (!above_seen || timeout || sel_f)
       latch = 1'b0;
     else if (set_request)
       latch = 1'b1;
 
-  always @(latch or sel)
-    if (sel)
+  always @(latch or sel_f)
+    if (sel_f)
       fired = 1'b0;
     else if (latch)
       fired = 1'b1;
@@ -121,19 +138,73 @@ module ducdrop_model #(
   assign drive = latch & above_seen;
   assign #(DRIVER_RISE_NS, DRIVER_FALL_NS) gate = drive;
 
-  // strobe from STROBE_START_NS to STROBE_END_NS after the release
+  // ------------------------------------------------------------------------
+  // Raiser side
+  // ------------------------------------------------------------------------
+
+  // arm hold, set by a low select and cleared once a rise has been served
+  always @(sel_f or rclear)
+    if (!sel_f)
+      rhold = 1'b1;
+    else if (rclear)
+      rhold = 1'b0;
+
+  assign raise_bias = rhold & arm;
+  assign #(ARM_NS, 0) rt100 = rhold;
+  assign #(ARMED_DELAY_NS, 0) rarmed = rt100;
+
+  assign rwindow = rarmed & sel_f;
+  assign #(WINDOW_NS, 0) rwindow_delayed = rwindow;
+  assign rclear = rwindow_delayed & ~rlatch;
+
+  // raiser latch, reset dominant
+  assign #(SET_NS, 0) rset_request = rarmed & sel_f & ~rfired & ~latch;
+  assign #(RAISE_TIMEOUT_NS, 0) rtimeout = rlatch;
+  assign #(RESET_NS) raise_above_seen = raise_above;
+
+  always @(rset_request or raise_above_seen or over or rtimeout or sel_f)
+    if (raise_above_seen || over || rtimeout || !sel_f)
+      rlatch = 1'b0;
+    else if (rset_request)
+      rlatch = 1'b1;
+
+  always @(rlatch or sel_f)
+    if (!sel_f)
+      rfired = 1'b0;
+    else if (rlatch)
+      rfired = 1'b1;
+
+  assign rdrive = rlatch & ~raise_above_seen;
+  assign #(RAISE_DRIVER_ON_NS, RAISE_DRIVER_OFF_NS) rgate = rdrive;
+
+  // ------------------------------------------------------------------------
+  // Strobe, preset and hop window
+  // ------------------------------------------------------------------------
+
+  // strobe after the dropper's release, or after the raiser's once the regulator has settled
   assign released = fired & ~latch;
   assign #(STROBE_START_NS, 0) strobe_start = released;
   assign #(STROBE_END_NS, 0) strobe_end = released;
-  assign strobe = strobe_start & ~strobe_end;
+  assign drop_strobe = strobe_start & ~strobe_end;
 
-  // preset for PRESET_NS after each fall
-  assign #(PRESET_NS, 0) preset_end = ~sel;
-  assign preset = ~sel & ~preset_end;
+  assign rreleased = rfired & ~rlatch;
+  assign #(RSTROBE_START_NS, 0) rstrobe_start = rreleased;
+  assign #(RSTROBE_END_NS, 0) rstrobe_end = rreleased;
+  assign raise_strobe = rstrobe_start & ~rstrobe_end;
 
-  // pass-gate tie of the lag network after each fall of the level
-  assign #(HOP_WINDOW_NS, 0) level_low_long = ~level;
-  assign hop_window = ~level & ~level_low_long;
+  assign strobe = drop_strobe | raise_strobe;
+
+  // preset for PRESET_NS after each edge of the filtered select
+  assign #(PRESET_NS) sel_f_late = sel_f;
+  assign preset = sel_f !== sel_f_late;
+
+  // pass-gate tie of the lag network for HOP_WINDOW_NS after each change of the level
+  real level_since;
+
+  initial level_since = 0.0;
+
+  always @(level)
+    level_since = $realtime;
 
   // ==========================================================================
   // Flags
@@ -146,14 +217,18 @@ module ducdrop_model #(
   always @(trim)
     trim_scale = ($isunknown(trim)) ? 1.0 : 1.0 + TRIM_STEP * ($itor(trim) - 16.0);
 
-  // Each StrongARM compares its tap, a fixed fraction of VDDINT, with its copy of VREF.
+  // Each StrongARM compares its tap, a fraction of VDDINT chosen by the level, with its copy of VREF.
+  real tap_low, tap_high;
+
   always @(posedge strobe or posedge preset)
     if (preset) begin
       flag_low  <= 1'b1;
       flag_high <= 1'b1;
     end else begin
-      flag_low  <= vddint * TAP_LOW_RATIO / trim_scale < VREF_V + FLAG_LOW_OFFSET_V + OFFSET_LOW_V;
-      flag_high <= vddint * TAP_HIGH_RATIO / trim_scale > VREF_V + FLAG_HIGH_OFFSET_V + OFFSET_HIGH_V;
+      tap_low   = level === 1'b1 ? TAP_LOW12_RATIO : TAP_LOW_RATIO;
+      tap_high  = level === 1'b1 ? TAP_HIGH12_RATIO : TAP_HIGH_RATIO;
+      flag_low  <= vddint * tap_low / trim_scale < VREF_V + FLAG_LOW_OFFSET_V + OFFSET_LOW_V;
+      flag_high <= vddint * tap_high / trim_scale > VREF_V + FLAG_HIGH_OFFSET_V + OFFSET_HIGH_V;
     end
 
   initial begin
@@ -211,6 +286,51 @@ module ducdrop_model #(
     endcase
   endfunction
 
+  // VDDINT at which the raise comparator starts to rise, VDDINT rising
+  function automatic real raise_threshold(input logic [3:0] code);
+    case (code)
+      4'd0:    return RAISE_THRESHOLD_0_V;
+      4'd1:    return RAISE_THRESHOLD_1_V;
+      4'd2:    return RAISE_THRESHOLD_2_V;
+      4'd3:    return RAISE_THRESHOLD_3_V;
+      4'd4:    return RAISE_THRESHOLD_4_V;
+      4'd5:    return RAISE_THRESHOLD_5_V;
+      4'd6:    return RAISE_THRESHOLD_6_V;
+      4'd7:    return RAISE_THRESHOLD_7_V;
+      4'd8:    return RAISE_THRESHOLD_8_V;
+      4'd9:    return RAISE_THRESHOLD_9_V;
+      4'd10:   return RAISE_THRESHOLD_10_V;
+      4'd11:   return RAISE_THRESHOLD_11_V;
+      4'd12:   return RAISE_THRESHOLD_12_V;
+      4'd13:   return RAISE_THRESHOLD_13_V;
+      4'd14:   return RAISE_THRESHOLD_14_V;
+      4'd15:   return RAISE_THRESHOLD_15_V;
+      default: return RAISE_THRESHOLD_8_V;
+    endcase
+  endfunction
+
+  // raise string output change for a change of VDDINT, near the threshold
+  function automatic real raise_gain(input logic [3:0] code);
+    case (code)
+      4'd0:    return RAISE_STRING_GAIN_0;
+      4'd1:    return RAISE_STRING_GAIN_1;
+      4'd2:    return RAISE_STRING_GAIN_2;
+      4'd3:    return RAISE_STRING_GAIN_3;
+      4'd4:    return RAISE_STRING_GAIN_4;
+      4'd5:    return RAISE_STRING_GAIN_5;
+      4'd6:    return RAISE_STRING_GAIN_6;
+      4'd7:    return RAISE_STRING_GAIN_7;
+      4'd8:    return RAISE_STRING_GAIN_8;
+      4'd9:    return RAISE_STRING_GAIN_9;
+      4'd10:   return RAISE_STRING_GAIN_10;
+      4'd11:   return RAISE_STRING_GAIN_11;
+      4'd12:   return RAISE_STRING_GAIN_12;
+      4'd13:   return RAISE_STRING_GAIN_13;
+      4'd14:   return RAISE_STRING_GAIN_14;
+      4'd15:   return RAISE_STRING_GAIN_15;
+      default: return RAISE_STRING_GAIN_8;
+    endcase
+  endfunction
   // dropper on-resistance against VDDINT, gate at VDD, linear between points
   function automatic real dropper_ron(input real v);
     real position, share;
@@ -239,6 +359,37 @@ module ducdrop_model #(
       7:       return DROPPER_RON_7;
       8:       return DROPPER_RON_8;
       default: return DROPPER_RON_9;
+    endcase
+  endfunction
+
+  // raiser current against VDDINT, gate on, linear between points
+  function automatic real raiser_current(input real v);
+    real position, share;
+    int  index;
+    position = (v - RAISER_V0) / RAISER_DV;
+    if (position < 0.0)
+      position = 0.0;
+    if (position > 9.0)
+      position = 9.0;
+    index = $rtoi(position);
+    if (index > 8)
+      index = 8;
+    share = position - index;
+    return (1.0 - share) * raiser_point(index) + share * raiser_point(index + 1);
+  endfunction
+
+  function automatic real raiser_point(input int index);
+    case (index)
+      0:       return RAISER_I_0;
+      1:       return RAISER_I_1;
+      2:       return RAISER_I_2;
+      3:       return RAISER_I_3;
+      4:       return RAISER_I_4;
+      5:       return RAISER_I_5;
+      6:       return RAISER_I_6;
+      7:       return RAISER_I_7;
+      8:       return RAISER_I_8;
+      default: return RAISER_I_9;
     endcase
   endfunction
 
@@ -300,6 +451,9 @@ module ducdrop_model #(
   always @(dropcode)
     threshold_v = string_threshold(dropcode) + OFFSET_THR_V / string_gain(dropcode);
 
+  always @(raisecode)
+    raise_threshold_v = raise_threshold(raisecode) + OFFSET_RAISE_V / raise_gain(raisecode);
+
   // ==========================================================================
   // Time step
   // ==========================================================================
@@ -321,14 +475,15 @@ module ducdrop_model #(
     if (edge_seen)
       fine_until = $realtime + FINE_SPAN_NS;
     -> tick;
-    step_ns = (gate === 1'b1 || latch === 1'b1 || $realtime < fine_until) ? FINE_STEP_NS : COARSE_STEP_NS;
+    step_ns = (gate === 1'b1 || latch === 1'b1 || rgate === 1'b1 || rlatch === 1'b1 || $realtime < fine_until)
+              ? FINE_STEP_NS : COARSE_STEP_NS;
     stamp = stamp + 1;
     wake <= #(step_ns) stamp;
   endtask
 
   initial #(FINE_STEP_NS) next_tick(1'b1);
 
-  always @(sel or armed or latch or gate or level)
+  always @(sel or sel_f or armed or latch or gate or rarmed or rlatch or rgate or level)
     if (stamp > 0)
       next_tick(1'b1);
 
@@ -341,10 +496,14 @@ module ducdrop_model #(
   // ==========================================================================
 
   real last_ns, dt_ns;
-  real target, error, held_high, held_low, vsg, i_pass, i_drop, i_own;
-  real level_since;
+  real target, error, held_high, held_low, vsg, i_pass, i_drop, i_raise, i_own;
   real below_area, fall_at, rise_at;
+  real raise_area, raise_fall_at, raise_rise_at, over_at;
+  real ota_scale;
   logic started;
+
+  // The OTA's input offset moves each level by the level's own ratio to VREF.
+  initial ota_scale = 1.0 + OFFSET_OTA_V / VREF_V;
 
   initial begin
     started    = 1'b0;
@@ -353,23 +512,27 @@ module ducdrop_model #(
     fall_at    = -1.0;
     rise_at    = -1.0;
     i_drop     = 0.0;
+    i_raise    = 0.0;
     i_pass     = 0.0;
     vddint     = LEVEL_HIGH_V;
+
+    raise_comparator = 1'b1;
+    raise_area       = 0.0;
+    raise_fall_at    = -1.0;
+    raise_rise_at    = -1.0;
+    over             = 1'b0;
+    over_at          = -1.0;
   end
 
-  assign above = arm & comparator;
-
-  initial level_since = 0.0;
-
-  always @(level)
-    level_since = $realtime;
+  assign above       = bias & comparator;
+  assign raise_above = raise_comparator;
 
   // Integration starts once the level is known, settled at that level.
   always @(tick)
     if (started)
       advance();
     else if (level === 1'b0 || level === 1'b1) begin
-      vddint    = (level ? LEVEL_HIGH_V : LEVEL_LOW_V) * trim_scale;
+      vddint    = (level ? LEVEL_HIGH_V : LEVEL_LOW_V) * trim_scale * ota_scale;
       held_high = pass_vsg(iload + own_current(vddint, dropcode, ~level));
       held_low  = held_high;
       last_ns   = $realtime;
@@ -381,7 +544,7 @@ module ducdrop_model #(
     last_ns = $realtime;
 
     // regulator: the OTA and the active level's Cc set the pass gate, Rc adds the zero
-    target = (level === 1'b0 ? LEVEL_LOW_V : LEVEL_HIGH_V) * trim_scale;
+    target = (level === 1'b0 ? LEVEL_LOW_V : LEVEL_HIGH_V) * trim_scale * ota_scale;
     error  = target - vddint;
     if (level === 1'b0) begin
       held_low = held_low + LOOP_GAIN_PER_NS * error * dt_ns;
@@ -390,7 +553,8 @@ module ducdrop_model #(
       held_high = held_high + LOOP_GAIN_PER_NS * error * dt_ns;
       vsg       = held_high;
     end
-    if (hop_window !== 1'b1)
+    hop_window = $realtime - level_since < HOP_WINDOW_NS;
+    if (!hop_window)
       vsg = vsg + LOOP_GAIN_PER_NS * LOOP_ZERO_NS * error;
     i_pass = pass_current(vsg);
 
@@ -402,14 +566,15 @@ module ducdrop_model #(
         held_low = held_low + (held_high - held_low) * dt_ns / TRACK_NS;
     end
 
-    // dropper and the macro's own loads
-    i_drop = gate === 1'b1 ? vddint / dropper_ron(vddint) : 0.0;
-    i_own  = own_current(vddint, dropcode, level === 1'b0);
+    // dropper, raiser and the macro's own loads
+    i_drop  = gate === 1'b1 ? vddint / dropper_ron(vddint) : 0.0;
+    i_raise = rgate === 1'b1 ? raiser_current(vddint) : 0.0;
+    i_own   = own_current(vddint, dropcode, level === 1'b0);
 
-    vddint = vddint + (i_pass - iload - i_own - i_drop) * dt_ns * 1e-9 / LOAD_C_F;
+    vddint = vddint + (i_pass + i_raise - iload - i_own - i_drop) * dt_ns * 1e-9 / LOAD_C_F;
 
     // threshold comparator, overdrive integrated at its input
-    if (arm !== 1'b1) begin
+    if (bias !== 1'b1) begin
       comparator = 1'b0;
       below_area = 0.0;
       fall_at    = -1.0;
@@ -432,6 +597,46 @@ module ducdrop_model #(
     if (fall_at >= 0.0 && $realtime >= fall_at) begin
       comparator = 1'b0;
       fall_at    = -1.0;
+    end
+
+    // raise comparator, the mirror: above while unbiased, overdrive integrated on a rising input
+    if (raise_bias !== 1'b1) begin
+      raise_comparator = 1'b1;
+      raise_area       = 0.0;
+      raise_fall_at    = -1.0;
+      raise_rise_at    = -1.0;
+    end else if (vddint < raise_threshold_v) begin
+      raise_area    = 0.0;
+      raise_rise_at = -1.0;
+      if (raise_comparator && raise_fall_at < 0.0)
+        raise_fall_at = $realtime + RAISE_COMP_BELOW_NS;
+    end else begin
+      raise_fall_at = -1.0;
+      raise_area    = raise_area + raise_gain(raisecode) * (vddint - raise_threshold_v) * dt_ns;
+      if (!raise_comparator && raise_rise_at < 0.0 && raise_area >= RAISE_COMP_AREA_VNS)
+        raise_rise_at = $realtime + RAISE_COMP_NS;
+    end
+    if (raise_fall_at >= 0.0 && $realtime >= raise_fall_at) begin
+      raise_comparator = 1'b0;
+      raise_fall_at    = -1.0;
+    end
+    if (raise_rise_at >= 0.0 && $realtime >= raise_rise_at) begin
+      raise_comparator = 1'b1;
+      raise_rise_at    = -1.0;
+    end
+
+    // over-voltage stop, biased only while the raiser latch is set
+    if (rlatch !== 1'b1) begin
+      over    = 1'b0;
+      over_at = -1.0;
+    end else if (vddint > OVER_V) begin
+      if (!over && over_at < 0.0)
+        over_at = $realtime + OVER_NS;
+    end else
+      over_at = -1.0;
+    if (over_at >= 0.0 && $realtime >= over_at) begin
+      over    = 1'b1;
+      over_at = -1.0;
     end
   endtask
 

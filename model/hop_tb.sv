@@ -8,10 +8,10 @@ module hop_tb;
 
   real        iload, vddint;
   real        fall_ns, rise_ns, start_ns, stop_ns;
-  logic       clk, resetn, selecthigh, searchstart;
+  logic       clk, resetn, selecthigh, searchstart, arm;
   logic [4:0] trim;
-  logic [3:0] fuse;
-  logic [3:0] dropcode;
+  logic [3:0] fuse, fuse_raise;
+  logic [3:0] dropcode, raisecode;
   logic       done;
   string      path;
   integer     file;
@@ -21,10 +21,13 @@ module hop_tb;
     .clk        (clk),
     .resetn     (resetn),
     .selecthigh (selecthigh),
+    .arm        (arm),
     .trim       (trim),
     .searchstart(searchstart),
     .fuse       (fuse),
+    .fuse_raise (fuse_raise),
     .dropcode   (dropcode),
+    .raisecode  (raisecode),
     .done       (done),
     .vddint     (vddint)
   );
@@ -46,6 +49,10 @@ module hop_tb;
       stop_ns = 3500.0;
     if (!$value$plusargs("fuse=%b", fuse))
       fuse = 4'b1000;
+    if (!$value$plusargs("fuse_raise=%b", fuse_raise))
+      fuse_raise = 4'b1000;
+    if (!$value$plusargs("arm=%b", arm))
+      arm = 1'b1;
     if (!$value$plusargs("trim=%b", trim))
       trim = 5'b10000;
     if (!$value$plusargs("out=%s", path))
@@ -103,6 +110,7 @@ module hop_tb;
     record();
     $fclose(file);
     $display("code = %b", dropcode);
+    $display("raise_code = %b", raisecode);
     $display("done = %b", done);
     $finish;
   end

@@ -7,8 +7,9 @@
 module search_lane #(
   parameter real OFFSET_THR_V  = 0.0,
   parameter real OFFSET_LOW_V  = 0.0,
-  parameter real OFFSET_HIGH_V = 0.0,
-  parameter real FLAG_LATE_NS  = 0.0,
+  parameter real OFFSET_HIGH_V  = 0.0,
+  parameter real OFFSET_RAISE_V = 0.0,
+  parameter real FLAG_LATE_NS   = 0.0,
   parameter bit  UNKNOWN_START = 1'b0
 );
 
@@ -16,8 +17,8 @@ module search_lane #(
   localparam real START_PHASE_NS = 300.0;
   localparam real BAND_LOW_V     = 0.890;
   localparam real BAND_HIGH_V    = 0.915;
-  localparam int  SEARCH_CLOCKS  = 14;
-  localparam int  HANG_CLOCKS    = 30;
+  localparam int  SEARCH_CLOCKS  = 23;
+  localparam int  HANG_CLOCKS    = 40;
   localparam int  MAX_HOPS       = 16;
 
   // ==========================================================================
@@ -31,24 +32,31 @@ module search_lane #(
   logic       selecthigh  = UNKNOWN_START ? 1'bx : 1'b1;
   logic       searchstart = UNKNOWN_START ? 1'bx : 1'b0;
   logic [4:0] trim        = UNKNOWN_START ? 5'bx : 5'b10000;
+  logic       arm         = UNKNOWN_START ? 1'bx : 1'b1;
   logic [3:0] fuse        = UNKNOWN_START ? 4'bx : 4'b1000;
+  logic [3:0] fuse_raise  = UNKNOWN_START ? 4'bx : 4'b1000;
   logic [3:0] dropcode;
+  logic [3:0] raisecode;
   logic       done;
   real        vddint;
 
   ducdrop_model #(
-    .OFFSET_THR_V (OFFSET_THR_V),
-    .OFFSET_LOW_V (OFFSET_LOW_V),
-    .OFFSET_HIGH_V(OFFSET_HIGH_V)
+    .OFFSET_THR_V  (OFFSET_THR_V),
+    .OFFSET_LOW_V  (OFFSET_LOW_V),
+    .OFFSET_HIGH_V (OFFSET_HIGH_V),
+    .OFFSET_RAISE_V(OFFSET_RAISE_V)
   ) dut (
     .iload      (iload),
     .clk        (clk),
     .resetn     (resetn),
     .selecthigh (selecthigh),
+    .arm        (arm),
     .trim       (trim),
     .searchstart(searchstart),
     .fuse       (fuse),
+    .fuse_raise (fuse_raise),
     .dropcode   (dropcode),
+    .raisecode  (raisecode),
     .done       (done),
     .vddint     (vddint)
   );
@@ -82,14 +90,59 @@ module search_lane #(
   logic       hop_high    [0:MAX_HOPS-1];
   logic       hop_landed  [0:MAX_HOPS-1];
   real        hop_landing [0:MAX_HOPS-1];
+  logic [3:0] hop_raise   [0:MAX_HOPS-1];
 
   always @(posedge clk)
-    if (dut.own === 1'b1 && dut.select === 1'b0 && hops < MAX_HOPS) begin
+    if (dut.own === 1'b1 && dut.select === 1'b0 && dut.core.raising === 1'b0 && hops < MAX_HOPS) begin
       hop_low[hops]     = dut.core.flag_low;
       hop_high[hops]    = dut.core.flag_high;
       hop_landed[hops]  = landed;
       hop_landing[hops] = landing_v;
+      hop_raise[hops]   = raisecode;
       hops++;
+    end
+
+  // rise: VDDINT at the raise strobe, and the highest VDDINT since the select rose
+  real  rise_landing_v;
+  real  rise_peak_v   = 0.0;
+  logic rise_landed   = 1'b0;
+  real  highest_v     = 0.0;
+
+  always @(posedge hop_select) begin
+    rise_landed = 1'b0;
+    rise_peak_v = vddint;
+  end
+
+  always @(posedge dut.raise_strobe) begin
+    rise_landing_v = vddint;
+    rise_landed    = 1'b1;
+  end
+
+  always @(vddint) begin
+    if (hop_select === 1'b1 && vddint > rise_peak_v)
+      rise_peak_v = vddint;
+    if (vddint > highest_v)
+      highest_v = vddint;
+  end
+
+  // each raise of a search, as the search captures it
+  int  raises = 0;
+  logic raise_low     [0:MAX_HOPS-1];
+  logic raise_high    [0:MAX_HOPS-1];
+  logic raise_landed  [0:MAX_HOPS-1];
+  real  raise_landing [0:MAX_HOPS-1];
+  real  raise_peak    [0:MAX_HOPS-1];
+  logic [3:0] raise_tried [0:MAX_HOPS-1];
+
+  always @(posedge clk)
+    if (dut.own === 1'b1 && dut.select === 1'b1 && dut.core.raising === 1'b1 && raises < MAX_HOPS) begin
+      raise_low[raises]     = dut.core.flag_low;
+      raise_high[raises]    = dut.core.flag_high;
+      raise_landed[raises]  = rise_landed;
+      raise_landing[raises] = rise_landing_v;
+      raise_peak[raises]    = rise_peak_v;
+      raise_tried[raises]   = raisecode;
+      raises++;
     end
 
   real done_at     = -1.0;
@@ -133,6 +186,8 @@ module search_lane #(
     clock_on    = 1'b1;
     trim        = 5'b10000;
     fuse        = fuse_code;
+    fuse_raise  = 4'b1000;
+    arm         = 1'b1;
     selecthigh  = high;
     searchstart = 1'b0;
     resetn      = 1'b0;
@@ -169,6 +224,65 @@ module search_lane #(
     clocks(2);
   endtask
 
+  // One raise at each fused raise code from the 0.9 V level at the dropper
+  // code given, paced as the raise phase paces its trials: the raise code
+  // changes as the select falls, the select rises one clock later, and the
+  // flags are read at the clock edge after that.
+  logic rtrip_low    [0:15];
+  logic rtrip_high   [0:15];
+  logic rref_landed  [0:15];
+  real  rref_landing [0:15];
+  real  rref_peak    [0:15];
+
+  task automatic raise_reference(input logic [3:0] drop_code);
+    @(posedge clk);
+    fuse <= drop_code;
+    for (int code = 0; code < 16; code++) begin
+      selecthigh <= 1'b0;
+      fuse_raise <= code;
+      @(posedge clk) selecthigh <= 1'b1;
+      @(posedge clk);
+      rtrip_low[code]    = dut.core.flag_low;
+      rtrip_high[code]   = dut.core.flag_high;
+      rref_landed[code]  = rise_landed;
+      rref_landing[code] = rise_landing_v;
+      rref_peak[code]    = rise_peak_v;
+    end
+    fuse_raise <= 4'b1000;
+    clocks(2);
+  endtask
+
+  // highest raise code whose raise does not trip flag_high; 0000 when every higher code trips
+  function automatic logic [3:0] true_raise_code;
+    for (int code = 15; code > 0; code--)
+      if (!rtrip_high[code])
+        return code;
+    return 4'b0000;
+  endfunction
+
+  function automatic string raise_trips;
+    string text;
+    text = "";
+    for (int code = 0; code < 16; code++)
+      if (rtrip_high[code])
+        text = {text, "H"};
+      else if (rtrip_low[code])
+        text = {text, "L"};
+      else
+        text = {text, "-"};
+    return text;
+  endfunction
+
+  // Verifications as the references give them. A verification ignores its
+  // phase's keeping flag once a trial was kept.
+  function automatic logic drop_ok(input logic [3:0] drop_code);
+    return !trip_high[drop_code] && (drop_code != 4'b1111 || !trip_low[drop_code]);
+  endfunction
+
+  function automatic logic raise_ok(input logic [3:0] raise_code);
+    return !rtrip_low[raise_code] && (raise_code != 4'b0000 || !rtrip_high[raise_code]);
+  endfunction
+
   // lowest code whose hop does not trip flag_low; 1111 when every lower code trips
   function automatic logic [3:0] true_code;
     for (int code = 0; code < 15; code++)
@@ -195,7 +309,10 @@ module search_lane #(
   // ==========================================================================
 
   logic [3:0] found_code;
+  logic [3:0] found_raise;
   logic       found_done;
+  logic       check_raise = 1'b0;
+  logic [3:0] want_raise;
   logic       ended;
   logic       released;
   real        start_at;
@@ -207,6 +324,7 @@ module search_lane #(
   task automatic search_start;
     searchstart = 1'b0;
     hops        = 0;
+    raises      = 0;
     @(posedge clk);
     #(START_PHASE_NS) searchstart = 1'b1;
     start_at = $realtime;
@@ -226,8 +344,9 @@ module search_lane #(
     // results once the search is idle again
     clocks(2);
     #1;
-    found_code = dropcode;
-    found_done = done;
+    found_code  = dropcode;
+    found_raise = raisecode;
+    found_done  = done;
     released   = dut.own === 1'b0 && dut.select === 1'b1 && dut.level === selecthigh;
   endtask
 
@@ -256,6 +375,26 @@ module search_lane #(
     return $sformatf("verification hop landed at %.4f V", verify_v());
   endfunction
 
+  // raise verification, the last raise the search fired
+  function automatic logic raise_verify_landed;
+    return raises > 0 && raise_landed[raises - 1];
+  endfunction
+
+  function automatic string raise_verify_text;
+    if (!raise_verify_landed())
+      return "raise verification gave no strobe";
+    return $sformatf("raise verification landed at %.4f V, peak %.4f V", raise_landing[raises - 1],
+                     raise_peak[raises - 1]);
+  endfunction
+
+  function automatic int raise_trials_high;
+    int count;
+    count = 0;
+    for (int raise = 0; raise < raises - 1; raise++)
+      count += raise_high[raise];
+    return count;
+  endfunction
+
   // trials captured by the search, verification hop left out
   function automatic int trials_low;
     int count;
@@ -273,6 +412,8 @@ module search_lane #(
     text = "";
     if (found_code !== want_code)
       text = {text, $sformatf(", DropCode %4b where %4b is expected", found_code, want_code)};
+    if (check_raise && found_raise !== want_raise)
+      text = {text, $sformatf(", RaiseCode %4b where %4b is expected", found_raise, want_raise)};
     if (found_done !== want_done)
       text = {text, $sformatf(", Done %b where %b is expected", found_done, want_done)};
     if (end_clocks > SEARCH_CLOCKS)
@@ -292,9 +433,10 @@ module search_lane #(
     if (!ended)
       return $sformatf("search did not end within %0d clocks", HANG_CLOCKS);
     if (found_done === 1'b1)
-      return $sformatf("DropCode %4b, Done high %.1f clocks after SearchStart", found_code, done_clocks);
-    return $sformatf("DropCode %4b, Done %b, search ended %.1f clocks after SearchStart", found_code, found_done,
-                     end_clocks);
+      return $sformatf("DropCode %4b, RaiseCode %4b, Done high %.1f clocks after SearchStart", found_code,
+                       found_raise, done_clocks);
+    return $sformatf("DropCode %4b, RaiseCode %4b, Done %b, search ended %.1f clocks after SearchStart", found_code,
+                     found_raise, found_done, end_clocks);
   endfunction
 
   // wait until no search is running, HANG_CLOCKS at most
@@ -316,6 +458,10 @@ module search_lane #(
       count++;
       $display("unknown output %s: dropcode %b", moment, dropcode);
     end
+    if ($isunknown(raisecode)) begin
+      count++;
+      $display("unknown output %s: raisecode %b", moment, raisecode);
+    end
     if ($isunknown(done)) begin
       count++;
       $display("unknown output %s: done %b", moment, done);
@@ -332,6 +478,10 @@ module search_lane #(
       count++;
       $display("unknown output %s: core.code %b", moment, dut.core.code);
     end
+    if ($isunknown(dut.core.raise_code)) begin
+      count++;
+      $display("unknown output %s: core.raise_code %b", moment, dut.core.raise_code);
+    end
     if ($isunknown(dut.core.done)) begin
       count++;
       $display("unknown output %s: core.done %b", moment, dut.core.done);
@@ -342,12 +492,14 @@ module search_lane #(
     end
   endtask
 
-  // reset values: DropCode from FuseCode, Done low, search idle
+  // reset values: DropCode from FuseCode, RaiseCode from FuseRaise, Done low, search idle
   function automatic string reset_mismatch(input string moment);
     string text;
     text = "";
     if (dropcode !== fuse)
       text = {text, $sformatf(", DropCode %b with FuseCode %b", dropcode, fuse)};
+    if (raisecode !== fuse_raise)
+      text = {text, $sformatf(", RaiseCode %b with FuseRaise %b", raisecode, fuse_raise)};
     if (done !== 1'b0)
       text = {text, $sformatf(", Done %b", done)};
     if (dut.core.own !== 1'b0)
@@ -372,6 +524,8 @@ module search_lane #(
     clock_on    = 1'b1;
     trim        = 5'b10000;
     fuse        = 4'b1000;
+    fuse_raise  = 4'b0110;
+    arm         = 1'b1;
     selecthigh  = 1'b1;
     searchstart = 1'b0;
     resetn      = 1'b0;

@@ -80,13 +80,22 @@ def test_system_known_answer(tmp_path):
     result = figures(tmp_path)
     assert result["function"] == 1
     assert result["code"] == 5
+    assert result["raise_code"] == 11
     assert result["undershoot_mv"] == pytest.approx(7.0, abs=0.3)
     assert result["undershoot_untrimmed_mv"] == pytest.approx(40.0, abs=0.3)
     assert result["landing_v"] == pytest.approx(0.893, abs=1e-4)
     assert result["lowest_v"] == pytest.approx(0.893, abs=1e-4)
-    # 1.2 V to 0.915 V of a 4 ns ramp to 0.893 V
-    assert result["downhop_ns"] == pytest.approx(4.0 * 0.285 / 0.307, abs=0.05)
-    assert result["done_clocks"] == pytest.approx(12.3, abs=0.01)
+    # 1.2 V to 0.915 V of a 4 ns ramp to 0.893 V, timed from the logic's select 3.5 ns before the level
+    assert result["downhop_ns"] == pytest.approx(3.5 + 4.0 * 0.285 / 0.307, abs=0.06)
+    assert result["done_clocks"] == pytest.approx(21.3, abs=0.01)
+    assert result["raise_peak_v"] == pytest.approx(1.205, abs=1e-4)
+    assert result["raise_held_v"] == pytest.approx(1.2, abs=1e-3)
+    # 0.9 V to 1.205 V in 5 ns enters 1.182 V after 5 x 0.282 / 0.305 ns; the up-hops at 1 and 2 mA are
+    # timed from the middle of the 0.1 ns SelectHigh edge, the 0.1 mA one from the logic's select 3.5 ns
+    # before the level
+    assert result["uphop_settle_ns"] == pytest.approx(3.5 + 5 * 0.282 / 0.305 - 0.05, abs=0.06)
+    assert result["uphop_peak_v"] == pytest.approx(1.205, abs=1e-4)
+    assert len(result["uphop_settle_each_ns"]) == 3
 
 
 def test_system_picks_the_verification_hop_in_either_order(tmp_path):
@@ -96,27 +105,44 @@ def test_system_picks_the_verification_hop_in_either_order(tmp_path):
     assert shallow_last["undershoot_mv"] == pytest.approx(1.0, abs=0.3)
 
 
+def test_system_uphop_picks_the_worst_load_in_either_order(tmp_path):
+    # a 1.230 V peak that falls to 1.2 V over 30 ns is back under 1.218 V 12 ns after it; the
+    # 0.1 mA up-hop is the raise verification, timed from the logic's select 3.5 ns before the level
+    first = figures(tmp_path, uphops=((1.230, 1.2), (1.205, 1.2), (1.205, 1.2)))
+    last = figures(tmp_path, uphops=((1.205, 1.2), (1.205, 1.2), (1.230, 1.2)))
+    assert first["uphop_settle_ns"] == pytest.approx(3.5 + 5 + 12, abs=0.06)
+    assert last["uphop_settle_ns"] == pytest.approx(5 + 12 - 0.05, abs=0.01)
+    for result in (first, last):
+        assert result["uphop_peak_v"] == pytest.approx(1.230, abs=1e-4)
+    # an up-hop at 1 mA that holds 1.17 V never settles: the whole 1 us to the next fall counts
+    low = figures(tmp_path, uphops=((1.205, 1.2), (1.205, 1.17), (1.205, 1.2)))
+    assert low["uphop_settle_ns"] == pytest.approx(1000, abs=0.1)
+
+
 def test_system_function_fails_on_each_cause(tmp_path):
     assert figures(tmp_path, verify_landing=0.865)["function"] == 0
     assert figures(tmp_path, verify_landing=0.925)["function"] == 0
     assert figures(tmp_path, late_dip=0.860)["function"] == 0
-    assert figures(tmp_path, done_at=21.0e-6 - 0.1e-6)["function"] == 0
+    assert figures(tmp_path, done_at=26.2e-6 + 0.1e-6)["function"] == 0
     assert figures(tmp_path, done_at=None)["function"] == 0
     assert figures(tmp_path, final=1.17)["function"] == 0
+    assert figures(tmp_path, uphops=((1.225, 1.2), (1.205, 1.2), (1.205, 1.2)))["function"] == 0
+    assert figures(tmp_path, uphops=((1.205, 1.18), (1.205, 1.2), (1.205, 1.2)))["function"] == 0
 
 
 def test_surge_after_landing_counts_in_downhop_only(tmp_path):
     result = figures(tmp_path, surge=0.925)
     assert result["function"] == 1
     assert result["landing_v"] == pytest.approx(0.893, abs=1e-4)
-    # back under 0.915 V 1 us after the surge peak at +200 ns
-    assert result["downhop_ns"] == pytest.approx(200 + 800 * 10 / 25, abs=2)
+    # back under 0.915 V 1 us after the surge peak at +200 ns, timed from the select 3.5 ns earlier
+    assert result["downhop_ns"] == pytest.approx(3.5 + 200 + 800 * 10 / 25, abs=2)
 
 
 def test_no_strobe_reads_the_landing_late(tmp_path):
-    # a hop that never strobed is judged 50 ns after the fall, when this one has recovered to 0.9 V
+    # a hop that never strobed is judged 50 ns after the select fall, 46.5 ns after the level's, when this
+    # one has recovered most of the way to 0.9 V
     result = figures(tmp_path, verify_landing=0.925, last_strobe=False)
-    assert result["landing_v"] == pytest.approx(0.925 - 0.025 * 46 / 50, abs=1e-4)
+    assert result["landing_v"] == pytest.approx(0.925 - 0.025 * 42.5 / 50, abs=1e-4)
     assert figures(tmp_path, verify_landing=0.925)["landing_v"] == pytest.approx(0.925 - 0.025 * 6 / 50, abs=1e-4)
 
 
@@ -125,7 +151,12 @@ def test_tap_error_takes_the_worse_tap_in_either_order(tmp_path):
     high_worse = figures(tmp_path, strobe_tap_errors=((0.001, -0.004),))
     assert max(low_worse["tap_error_mv"]) == pytest.approx(4.0, abs=0.05)
     assert max(high_worse["tap_error_mv"]) == pytest.approx(4.0, abs=0.05)
-    assert len(low_worse["tap_error_mv"]) == 5
+    assert len(low_worse["tap_error_mv"]) == 10
+
+
+def test_tap_error_uses_the_ratio_of_the_level(tmp_path):
+    # with no error added, the strobes at both levels read zero against their own level's ratios
+    assert max(figures(tmp_path)["tap_error_mv"]) == pytest.approx(0.0, abs=0.01)
 
 
 # ----------------------------------------------------------------------------

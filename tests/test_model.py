@@ -222,6 +222,48 @@ def test_dropper_resistance_from_its_current():
         model.dropper_parameters(data)
 
 
+def test_raiser_parameters_known_answer():
+    sweep = [0.78 + 0.001 * index for index in range(491)]
+    # 25 mA at 0.8 V falling 10 mA a volt, into VDDINT; strings at 0.92 V + 13.3 mV a code, gain 0.5
+    data = {"time": sweep, "i(vamr)": [-(0.025 - 0.01 * (v - 0.8)) for v in sweep]}
+    for code in range(16):
+        data[f"v(rout{code})"] = [0.6 + 0.5 * (v - 0.92 - 0.0133 * code) for v in sweep]
+    values = model.raiser_parameters(data)
+    assert values["RAISER_I_0"] == pytest.approx(0.025, rel=1e-6)
+    assert values["RAISER_I_9"] == pytest.approx(0.025 - 0.0045, rel=1e-6)
+    assert values["RAISE_THRESHOLD_0_V"] == pytest.approx(0.92, abs=1e-6)
+    assert values["RAISE_THRESHOLD_15_V"] == pytest.approx(0.92 + 15 * 0.0133, abs=1e-6)
+    assert values["RAISE_STRING_GAIN_8"] == pytest.approx(0.5, rel=1e-6)
+    # current drawn out of VDDINT is no raiser
+    with pytest.raises(MeasureError):
+        model.raiser_parameters({**data, "i(vamr)": [-current for current in data["i(vamr)"]]})
+    # thresholds that fall with the code
+    swapped = dict(data)
+    swapped["v(rout0)"], swapped["v(rout15)"] = data["v(rout15)"], data["v(rout0)"]
+    with pytest.raises(MeasureError):
+        model.raiser_parameters(swapped)
+
+
+def test_raise_path_parameters_known_answer():
+    time = grid(60e-9, 0.005e-9)
+    # string crosses VREF at 50 ns, above 0.5 ns later; armed at 2 ns, below 3 ns after
+    data = {"time": time,
+            "v(rout)": ramp(time, [(40e-9, 0.55), (60e-9, 0.65)]),
+            "v(rarm)": edges(time, [(0, 0), (2e-9, 1)]),
+            "v(above)": edges(time, [(0, 1), (5e-9, 0), (50.5e-9, 1)]),
+            "v(din)": edges(time, [(0, 0), (20e-9, 1), (40e-9, 0)]),
+            "v(dgate)": [1.5 * v for v in edges(time, [(0, 1), (21e-9, 0), (41.2e-9, 1)])]}
+    values = model.raise_path_parameters(data)
+    assert values["RAISE_COMP_NS"] == pytest.approx(0.5, abs=0.01)
+    assert values["RAISE_COMP_BELOW_NS"] == pytest.approx(3.0, abs=0.01)
+    assert values["RAISE_DRIVER_ON_NS"] == pytest.approx(1.0, abs=0.01)
+    assert values["RAISE_DRIVER_OFF_NS"] == pytest.approx(1.2, abs=0.01)
+    # a gate that never turns off
+    data["v(dgate)"] = [1.5 * v for v in edges(time, [(0, 1), (21e-9, 0)])]
+    with pytest.raises(MeasureError):
+        model.raise_path_parameters(data)
+
+
 def comparator_data(offset, fixed, area, gain, slope, thresholds):
     """Ideal strings and a comparator that obeys the law, at the cases of the comparator deck."""
     names = model.comparator_deck(0.98, gain, slope)[1]
@@ -283,24 +325,26 @@ def edges(time, points):
 
 
 def test_hop_path_parameters_known_answer():
+    # the select filter passes each edge 3.5 ns late; the other delays count from the filtered edges
     time = grid(440e-9, 0.01e-9)
     fall = 400e-9
+    filtered = fall + 3.5e-9
     data = {"time": time,
             "v(sela)": edges(time, [(0, 0), (20e-9, 1), (fall, 0)]),
-            "v(levela)": edges(time, [(0, 0), (25.8e-9, 1), (fall + 0.2e-9, 0)]),
-            "v(xha.t100b)": edges(time, [(0, 1), (145e-9, 0)]),
-            "v(xha.armed)": edges(time, [(0, 0), (153e-9, 1)]),
-            "v(drivea)": edges(time, [(0, 0), (fall + 0.6e-9, 1), (403.1e-9, 0)]),
-            "v(gatea)": edges(time, [(0, 0), (fall + 0.69e-9, 1), (403.19e-9, 0)]),
-            "v(above_s)": edges(time, [(0, 1), (403e-9, 0)]),
-            "v(xha.latch)": edges(time, [(0, 0), (fall + 0.55e-9, 1), (403.05e-9, 0)]),
-            "v(strobea)": edges(time, [(0, 0), (406.05e-9, 1), (409.25e-9, 0)]),
-            "v(preseta)": edges(time, [(0, 0), (fall + 0.1e-9, 1), (fall + 3.2e-9, 0)]),
-            "v(xha.winb)": edges(time, [(0, 1), (fall + 0.1e-9, 0)]),
-            "v(xha.wd)": edges(time, [(0, 0), (fall + 1.5e-9, 1)]),
-            "v(xhb.latch)": edges(time, [(0, 0), (fall + 0.55e-9, 1), (fall + 8.8e-9, 0)])}
+            "v(levela)": edges(time, [(0, 0), (23.5e-9, 1), (filtered + 0.2e-9, 0)]),
+            "v(xha.t100b)": edges(time, [(0, 1), (148.5e-9, 0)]),
+            "v(xha.armed)": edges(time, [(0, 0), (156.5e-9, 1)]),
+            "v(drivea)": edges(time, [(0, 0), (filtered + 0.6e-9, 1), (410.1e-9, 0)]),
+            "v(gatea)": edges(time, [(0, 0), (filtered + 0.69e-9, 1), (410.19e-9, 0)]),
+            "v(above_s)": edges(time, [(0, 1), (410e-9, 0)]),
+            "v(xha.latch)": edges(time, [(0, 0), (filtered + 0.55e-9, 1), (410.05e-9, 0)]),
+            "v(strobea)": edges(time, [(0, 0), (413.05e-9, 1), (416.25e-9, 0)]),
+            "v(preseta)": edges(time, [(0, 0), (filtered + 0.1e-9, 1), (filtered + 3.2e-9, 0)]),
+            "v(xha.winb)": edges(time, [(0, 1), (filtered + 0.1e-9, 0)]),
+            "v(xha.wd)": edges(time, [(0, 0), (filtered + 1.5e-9, 1)]),
+            "v(xhb.latch)": edges(time, [(0, 0), (filtered + 0.55e-9, 1), (filtered + 8.8e-9, 0)])}
     values = model.hop_path_parameters(data)
-    assert values["FILTER_NS"] == pytest.approx(5.8, abs=0.01)
+    assert values["FILTER_NS"] == pytest.approx(3.5, abs=0.01)
     assert values["ARM_NS"] == pytest.approx(125.0, abs=0.01)
     assert values["ARMED_DELAY_NS"] == pytest.approx(8.0, abs=0.01)
     assert values["SET_NS"] == pytest.approx(0.6, abs=0.01)
@@ -393,25 +437,42 @@ def test_model_record_must_be_whole():
 # ----------------------------------------------------------------------------
 
 def test_mc_results_every_draw_once():
-    with open(os.path.join(CASES, "model_mc_output.txt")) as handle:
+    with open(os.path.join(CASES, "model_mc_raise_output.txt")) as handle:
         text = handle.read()
     results = model_mc.parse(text, range(3))
-    assert results[0] == {"code": 6, "done": 1, "landing_v": 0.8962, "undershoot_mv": 3.5}
-    assert results[2]["undershoot_mv"] is None
+    assert results[0] == {"code": 6, "raise": 10, "done": 1, "landing_v": 0.8962, "undershoot_mv": 3.5,
+                          "peak_v": 1.20715}
+    assert results[1]["raise"] == 0 and results[1]["peak_v"] is None
+    assert results[2]["undershoot_mv"] is None and results[2]["peak_v"] is None
     with pytest.raises(model_mc.RunError):
         model_mc.parse(text, range(4))
     with pytest.raises(model_mc.RunError):
         model_mc.parse(text + text.splitlines()[0] + "\n", range(3))
 
 
+def test_mc_results_without_raise_fail():
+    # a record of the dropper search alone names no raise code
+    with open(os.path.join(CASES, "model_mc_output.txt")) as handle:
+        text = handle.read()
+    with pytest.raises(model_mc.RunError):
+        model_mc.parse(text, range(3))
+
+
 def test_mc_summary_counts_failures():
-    results = {0: {"code": 6, "done": 1, "landing_v": 0.896, "undershoot_mv": 3.0},
-               1: {"code": 7, "done": 0, "landing_v": 0.870, "undershoot_mv": 31.0},
-               2: {"code": 6, "done": 1, "landing_v": 0.894, "undershoot_mv": 5.0}}
-    figures = model_mc.summary(results, [(0.0, 0.0, 0.0)] * 3)
-    assert figures["codes"] == {6: 2, 7: 1}
-    assert figures["undone"] == [1] and figures["over"] == [1]
+    results = {0: {"code": 6, "raise": 10, "done": 1, "landing_v": 0.896, "undershoot_mv": 3.0, "peak_v": 1.207},
+               1: {"code": 7, "raise": 9, "done": 0, "landing_v": 0.870, "undershoot_mv": 31.0, "peak_v": 1.216},
+               2: {"code": 6, "raise": 10, "done": 1, "landing_v": 0.894, "undershoot_mv": 5.0, "peak_v": None}}
+    figures = model_mc.summary(results, [(0.0,) * 5] * 3)
+    assert figures["codes"] == {6: 2, 7: 1} and figures["raise_codes"] == {10: 2, 9: 1}
+    assert figures["undone"] == [1] and figures["over"] == [1] and figures["over_done"] == []
+    assert figures["done"] == 2
     assert figures["undershoot"] == (3.0, 5.0, 31.0)
+    assert figures["peak"] == (1.207, pytest.approx(1.2115), 1.216)
+    # a run with no raise verification at all cannot be summarised
+    for result in results.values():
+        result["peak_v"] = None
+    with pytest.raises(model_mc.RunError):
+        model_mc.summary(results, [(0.0,) * 5] * 3)
 
 
 def test_mc_low_flag_level(tmp_path):
@@ -430,6 +491,18 @@ def test_mc_low_flag_level(tmp_path):
 def test_mc_draws_repeat_with_the_seed():
     assert model_mc.draws(5, 3) == model_mc.draws(5, 3)
     assert model_mc.draws(5, 3) != model_mc.draws(5, 4)
+    assert all(len(offsets) == 5 for offsets in model_mc.draws(5, 3))
+
+
+def test_mc_draw_spreads():
+    # each offset is drawn with its own sigma, in the order of the unit's parameters
+    offsets = model_mc.draws(4000, 1)
+    sigmas = (model_mc.SIGMA_THR_V, model_mc.SIGMA_LOW_V, model_mc.SIGMA_HIGH_V, model_mc.SIGMA_OTA_V,
+              model_mc.SIGMA_RAISE_V)
+    for column, sigma in enumerate(sigmas):
+        spread = math.sqrt(sum(draw[column] ** 2 for draw in offsets) / len(offsets))
+        assert spread == pytest.approx(sigma, rel=0.05)
+    assert model_mc.SIGMA_OTA_V == pytest.approx(3.767e-3 * 2 / 3, rel=1e-3)
 
 
 # ----------------------------------------------------------------------------
@@ -450,9 +523,19 @@ def test_model_compiles_hops_and_searches(tmp_path):
     assert "$finish called" in hop.stdout, hop.stdout + hop.stderr
     data = read_table(str(tmp_path / "hop.dat"), ["vddint", "selecthigh"])
     figures = model.hop_figures(data["time"], data["vddint"], 3e-6, 3.4e-6)
-    assert 2.0 < figures["downhop_ns"] < 6.0
+    # the fall of the select passes the filter first
+    filter_ns = model_mc.read_parameters(str(tmp_path / "ducdrop_params.svh"))["FILTER_NS"]
+    assert 2.0 + filter_ns < figures["downhop_ns"] < 6.0 + filter_ns
     assert 0.885 < figures["landing_v"] < 0.915
 
     search = subprocess.run(["vvp", "-n", "model.vvp", "+out=search.dat", "+fall_ns=-1", "+start_ns=6200",
-                             "+stop_ns=21000"], cwd=tmp_path, capture_output=True, text=True)
+                             "+stop_ns=30000"], cwd=tmp_path, capture_output=True, text=True)
     assert "done = 1" in search.stdout, search.stdout + search.stderr
+    # the transistor search of the crosstemp bench at typical keeps the same codes, 0110 and 1011
+    assert "code = 0110" in search.stdout, search.stdout
+    assert "raise_code = 1011" in search.stdout, search.stdout
+
+    # with Arm low neither hop comparator is armed, so no strobe comes and Done stays low
+    disarmed = subprocess.run(["vvp", "-n", "model.vvp", "+out=disarmed.dat", "+fall_ns=-1", "+start_ns=6200",
+                               "+stop_ns=30000", "+arm=0"], cwd=tmp_path, capture_output=True, text=True)
+    assert "done = 0" in disarmed.stdout, disarmed.stdout + disarmed.stderr

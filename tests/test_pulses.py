@@ -52,7 +52,9 @@ def test_pulses_known_answer(tmp_path):
     assert result["before_low_v"] == pytest.approx(0.9, abs=1e-4)
     assert result["before_high_v"] == pytest.approx(0.9, abs=1e-4)
     assert result["settle_ns"] == pytest.approx(drop_to_band(1.2), abs=0.05)
-    assert len(result["settle_each_ns"]) == 9
+    assert len(result["settle_each_ns"]) == 10
+    assert result["glitch_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert result["glitch_activations"] == 0
     # the 90 ns pulse is served at its armed time, 37 ns after its fall, from 1.2 V
     assert result["late_ns"] == pytest.approx(37 + drop_to_band(1.2), abs=0.05)
     # 0.9 V to 1.2 V over 250 ns enters 1.182 V at 235 ns
@@ -62,27 +64,42 @@ def test_pulses_known_answer(tmp_path):
 def test_pending_fall_is_timed_from_the_armed_time(tmp_path):
     # the 20 ns pulse fires at its armed time, 107 ns after its fall: its settle counts from there
     each = pulses(tmp_path)["settle_each_ns"]
-    assert each[2] == pytest.approx(drop_to_band(1.2), abs=0.05)
-    assert each[1] == pytest.approx(0.0, abs=1e-6)
+    assert each[3] == pytest.approx(drop_to_band(1.2), abs=0.05)
+    assert each[2] == pytest.approx(0.0, abs=1e-6)
 
 
 def test_late_excursion_sets_the_settle_in_either_order(tmp_path):
     # 0.925 V at +30 ns, back to 0.905 V at +60 ns: inside the band again at +45 ns
-    early = pulses(tmp_path, excursion=(3, 0.925))
-    late = pulses(tmp_path, excursion=(8, 0.925))
+    early = pulses(tmp_path, excursion=(4, 0.925))
+    late = pulses(tmp_path, excursion=(9, 0.925))
     assert early["settle_ns"] == pytest.approx(45.0 - EDGE, abs=0.1)
     assert late["settle_ns"] == pytest.approx(45.0 - EDGE, abs=0.1)
 
 
 def test_activation_counts(tmp_path):
     assert pulses(tmp_path, fire_short=True)["activations_short"] == 1
-    assert pulses(tmp_path, skip=4)["activations_least"] == 0
-    assert pulses(tmp_path, twice=3)["activations"] == 2
+    assert pulses(tmp_path, skip=5)["activations_least"] == 0
+    assert pulses(tmp_path, twice=4)["activations"] == 2
+
+
+def test_glitch_error_in_either_order(tmp_path):
+    # 1.188 V is 1 % below 1.2 V; the figure is the worst glitch whichever comes first
+    first = pulses(tmp_path, glitch_dip=(0, 1.188))
+    second = pulses(tmp_path, glitch_dip=(1, 1.188))
+    assert first["glitch_error_pct"] == pytest.approx(1.0, abs=1e-3)
+    assert second["glitch_error_pct"] == pytest.approx(1.0, abs=1e-3)
+    assert first["glitch_activations"] == 0
+
+
+def test_glitch_activations_count_the_raiser_and_the_dropper(tmp_path):
+    assert pulses(tmp_path, glitch_raise=1)["glitch_activations"] == 1
+    # a fired 1 ns high glitch at 0.9 V counts as the dropper's
+    assert pulses(tmp_path, fire_short=True)["glitch_activations"] == 1
 
 
 def test_level_before_a_pulse_in_either_direction(tmp_path):
-    high = pulses(tmp_path, before=(5, 0.921))
-    low = pulses(tmp_path, before=(2, 0.881))
+    high = pulses(tmp_path, before=(6, 0.921))
+    low = pulses(tmp_path, before=(3, 0.881))
     assert high["before_high_v"] == pytest.approx(0.921, abs=1e-4)
     assert high["before_low_v"] == pytest.approx(0.9, abs=1e-4)
     assert low["before_low_v"] == pytest.approx(0.881, abs=1e-4)
@@ -94,9 +111,9 @@ def test_uphop_overshoot_counts_until_it_returns(tmp_path):
 
 
 def test_search_without_done_or_with_a_late_done(tmp_path):
-    # the pulses are still timed at the kept code; a Done after 14 clocks does not count
+    # the pulses are still timed at the kept codes; a Done after 23 clocks does not count
     missing = pulses(tmp_path, done_at=None)
-    late = pulses(tmp_path, done_at=15.5e-6)
+    late = pulses(tmp_path, done_at=24.5e-6)
     assert missing["search_done"] == 0
     assert late["search_done"] == 0
     assert missing["settle_ns"] == pytest.approx(drop_to_band(1.2), abs=0.05)
@@ -108,7 +125,9 @@ def test_pulses_without_search_or_glitch_fail(tmp_path):
     with pytest.raises(measure.MeasureError, match="during the search"):
         pulses(tmp_path, start_at=3e-6)
     with pytest.raises(measure.MeasureError, match="glitch"):
-        pulses(tmp_path, pulse_list=pulses_record.PULSES[1:])
+        pulses(tmp_path, pulse_list=pulses_record.PULSES[2:])
+    with pytest.raises(measure.MeasureError, match="either polarity"):
+        pulses(tmp_path, low_glitches=[])
     with pytest.raises(measure.MeasureError, match="90 ns"):
         pulses(tmp_path, pulse_list=[p for p in pulses_record.PULSES if p[1] != 90e-9])
 
@@ -139,7 +158,7 @@ def test_uphop_bad_records_fail(tmp_path):
     with pytest.raises(measure.MeasureError, match="SearchStart"):
         uphop(tmp_path, start_at=None)
     with pytest.raises(measure.MeasureError, match="during the search"):
-        uphop(tmp_path, start_at=4e-6)
+        uphop(tmp_path, start_at=13e-6)
     assert uphop(tmp_path, done_at=None)["search_done"] == 0
     assert uphop(tmp_path)["search_done"] == 1
     assert uphop_post.main(["uphop_post.py", os.path.join(HERE, "cases", "missing_column.dat")]) == 1

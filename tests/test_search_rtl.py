@@ -14,14 +14,24 @@ sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 import search_rtl  # noqa: E402
 from search_rtl import BenchError  # noqa: E402
 
-# a whole run of the bench: two cases failed, no unknown output
-with open(os.path.join(HERE, "cases", "search_rtl_output.log")) as handle:
+# a whole run of the bench with both search phases: every case passed, no unknown output
+with open(os.path.join(HERE, "cases", "search_rtl_raise_output.log")) as handle:
     OUTPUT = handle.read()
 
+# a whole run of the dropper search alone: two cases failed, no raise case
+with open(os.path.join(HERE, "cases", "search_rtl_output.log")) as handle:
+    DROPPER_OUTPUT = handle.read()
 
-def edited(old, new):
-    assert old in OUTPUT
-    return OUTPUT.replace(old, new)
+# the run above with two of its cases failing
+FAILING = (OUTPUT.replace("PASS start_last_clock", "FAIL start_last_clock")
+           .replace("PASS raise_stuck_below", "FAIL raise_stuck_below")
+           .replace("failures = 0", "failures = 2"))
+
+
+def edited(old, new, text=None):
+    text = FAILING if text is None else text
+    assert old in text
+    return text.replace(old, new)
 
 
 # ----------------------------------------------------------------------------
@@ -30,16 +40,26 @@ def edited(old, new):
 
 def test_known_output():
     cases, figures = search_rtl.parse(OUTPUT)
-    assert figures == {"failures": 2, "unknown_outputs": 0}
-    assert cases["start_last_clock"] == "FAIL" and cases["start_held_in_reset"] == "FAIL"
+    assert figures == {"failures": 0, "unknown_outputs": 0}
+    assert cases["raise_1010"] == "PASS" and cases["verify_kept_code"] == "PASS"
     assert cases["code_0110"] == "PASS" and len(cases) == len(search_rtl.CASES)
 
 
+def test_known_failures():
+    cases, figures = search_rtl.parse(FAILING)
+    assert figures == {"failures": 2, "unknown_outputs": 0}
+    assert cases["start_last_clock"] == "FAIL" and cases["raise_stuck_below"] == "FAIL"
+    assert cases["raise_stuck_above"] == "PASS"
+
+
 def test_figures_are_not_swapped():
-    text = OUTPUT.replace("FAIL start_last_clock", "PASS start_last_clock")
-    text = text.replace("FAIL start_held_in_reset", "PASS start_held_in_reset")
-    text = text.replace("failures = 2", "failures = 0").replace("unknown_outputs = 0", "unknown_outputs = 3")
+    text = OUTPUT.replace("unknown_outputs = 0", "unknown_outputs = 3")
     assert search_rtl.parse(text)[1] == {"failures": 0, "unknown_outputs": 3}
+
+
+def test_run_without_the_raise_phase_fails():
+    with pytest.raises(BenchError, match="raise_0000"):
+        search_rtl.parse(DROPPER_OUTPUT)
 
 
 # ----------------------------------------------------------------------------
@@ -50,6 +70,7 @@ def test_figures_are_not_swapped():
     ("unknown_outputs = 0\n", ""),
     ("failures = 2\n", ""),
     ("PASS reset_values ", "PASS reset_value "),
+    ("PASS verify_kept_code ", "PASS verify_kept "),
 ])
 def test_missing_result_fails(old, new):
     with pytest.raises(BenchError):
@@ -61,6 +82,7 @@ def test_missing_result_fails(old, new):
     ("unknown_outputs = 0", "unknown_outputs = -1"),
     ("failures = 2", "failures: 2"),
     ("PASS code_0101            DropCode", "PASS code_0101\nDropCode"),
+    ("PASS raise_0101           DropCode", "PASS raise_0101\nDropCode"),
     ("PASS code_0101", "PASSED code_0101"),
     ("FAIL start_last_clock", "fail start_last_clock"),
 ])
@@ -74,13 +96,17 @@ def test_failures_must_match_fail_lines():
         search_rtl.parse(edited("failures = 2", "failures = 1"))
     with pytest.raises(BenchError):
         search_rtl.parse(edited("PASS code_1000", "FAIL code_1000"))
+    with pytest.raises(BenchError):
+        search_rtl.parse(edited("FAIL raise_stuck_below", "PASS raise_stuck_below"))
 
 
 def test_repeated_result_fails():
     with pytest.raises(BenchError):
-        search_rtl.parse(OUTPUT + "failures = 2\n")
+        search_rtl.parse(FAILING + "failures = 2\n")
     with pytest.raises(BenchError):
         search_rtl.parse(OUTPUT + "PASS code_0000            DropCode 0000\n")
+    with pytest.raises(BenchError):
+        search_rtl.parse(OUTPUT + "PASS raise_0000           DropCode 0110\n")
 
 
 def test_simulator_error_fails():
@@ -108,7 +134,7 @@ def tools(tmp_path, monkeypatch, vvp_exit):
                 "if 'calibration.vvp' in sys.argv:\n"
                 "    open('code_offsets.svh', 'w').write('// offsets\\n')\n"
                 "    sys.exit(0)\n"
-                f"sys.stdout.write(open({os.path.join(HERE, 'cases', 'search_rtl_output.log')!r}).read())\n"
+                f"sys.stdout.write(open({os.path.join(HERE, 'cases', 'search_rtl_raise_output.log')!r}).read())\n"
                 f"sys.exit({vvp_exit})\n"),
     }
     for name, body in scripts.items():
@@ -126,7 +152,7 @@ def test_whole_run_prints_figures(tmp_path, monkeypatch, capsys):
     tools(tmp_path, monkeypatch, 0)
     assert search_rtl.main() == 0
     printed = capsys.readouterr().out.splitlines()
-    assert "failures = 2" in printed and "unknown_outputs = 0" in printed
+    assert "failures = 0" in printed and "unknown_outputs = 0" in printed
 
 
 def test_simulator_crash_fails(tmp_path, monkeypatch, capsys):

@@ -4,9 +4,10 @@
 
 from system_record import VDD, logic, piecewise
 
-PULSES = [(16.7e-6, 2e-9), (17.4e-6, 20e-9), (18.1e-6, 90e-9), (18.8e-6, 100e-9), (19.5e-6, 400e-9),
-          (20.6e-6, 150e-9), (21.45e-6, 250e-9), (22.4e-6, 600e-9)]
-FIRST_FALL, LAST_RISE, END = 16.0e-6, 23.7e-6, 25.2e-6
+PULSES = [(26.35e-6, 1e-9), (26.7e-6, 2e-9), (27.4e-6, 20e-9), (28.1e-6, 90e-9), (28.8e-6, 100e-9),
+          (29.5e-6, 400e-9), (30.6e-6, 150e-9), (31.45e-6, 250e-9), (32.4e-6, 600e-9)]
+LOW_GLITCHES = [(34.7e-6, 1e-9), (35.4e-6, 2e-9)]
+FIRST_FALL, LAST_RISE, END = 26.0e-6, 33.7e-6, 36.2e-6
 ARMED_AFTER = 127e-9
 SLEW = 3e6
 LANDING, DROP = 0.897, 3e-9
@@ -21,15 +22,19 @@ def text(signals, step=2e-9, end=END):
     return "\n".join(lines) + "\n"
 
 
-def pulses(done_at=13.5e-6, start_at=1.2e-6, fire_short=False, skip=None, twice=None, excursion=None, before=None,
-           overshoot=False, pulse_list=PULSES):
+def pulses(done_at=22.5e-6, start_at=1.2e-6, fire_short=False, skip=None, twice=None, excursion=None, before=None,
+           overshoot=False, pulse_list=PULSES, low_glitches=LOW_GLITCHES, glitch_dip=None, glitch_raise=None):
     """Select-pulse bench record. skip and twice name a pulse index (0 is the first fall) that fires
     not at all or twice; excursion is (index, peak) for VDDINT leaving the band 30 ns after the serve;
-    before is (index, value) for VDDINT at the rise of that pulse."""
+    before is (index, value) for VDDINT at the rise of that pulse. glitch_dip is (index, value) for
+    VDDINT 10 ns after the start of a low glitch at 1.2 V, and glitch_raise an index of those glitches
+    after which the raiser fires."""
     select = [FIRST_FALL]
     for rise, width in pulse_list:
         select += [rise, rise + width]
     select.append(LAST_RISE)
+    for fall, width in low_glitches:
+        select += [fall, fall + width]
 
     vddint, armed, fires = [(0.0, 1.2)], [], []
     events = [(None, FIRST_FALL)] + [(rise, rise + width) for rise, width in pulse_list]
@@ -59,6 +64,12 @@ def pulses(done_at=13.5e-6, start_at=1.2e-6, fire_short=False, skip=None, twice=
         vddint += [(LAST_RISE + 300e-9, 1.24), (LAST_RISE + 600e-9, 1.2)]
     else:
         vddint += [(LAST_RISE + 250e-9, 1.2)]
+    raises = []
+    for index, (fall, _) in enumerate(low_glitches):
+        if glitch_dip and glitch_dip[0] == index:
+            vddint += [(fall, 1.2), (fall + 10e-9, glitch_dip[1]), (fall + 100e-9, 1.2)]
+        if glitch_raise == index:
+            raises += [fall + 5e-9]
 
     signals = {
         "v(vddint)": vddint,
@@ -68,18 +79,19 @@ def pulses(done_at=13.5e-6, start_at=1.2e-6, fire_short=False, skip=None, twice=
         "v(dropcode3)": [(0.0, 0.0)], "v(dropcode2)": [(0.0, VDD)],
         "v(dropcode1)": [(0.0, VDD)], "v(dropcode0)": [(0.0, 0.0)],
         "v(xdut.xcore.dgate)": logic([edge for fire in fires for edge in (fire, fire + 2e-9)]),
+        "v(xdut.xcore.rdrive)": logic([edge for fire in raises for edge in (fire, fire + 2e-9)]),
         "v(xdut.xcore.xhop.armed)": logic(sorted(armed), start_high=True),
         "v(vdd)": [(0.0, VDD)],
     }
     return text(signals)
 
 
-def uphop(fall=17e-6, rise=21e-6, landing=0.898, excursion=None, reach=True, done_at=13.5e-6, start_at=1.2e-6):
+def uphop(fall=35e-6, rise=39e-6, landing=0.898, excursion=None, reach=True, done_at=22.5e-6, start_at=1.2e-6):
     """Up-hop bench record: a down-hop at 2 mA, then an up-hop over 50 ns to 1.2 V."""
     vddint = [(0.0, 1.2), (fall, 1.2), (fall + 3e-9, landing)]
     if excursion:
         vddint += [(fall + 20e-9, excursion), (fall + 40e-9, 0.9)]
-    vddint += [(fall + 100e-9, 0.9), (rise, 0.9), (rise + 50e-9, 1.2 if reach else 1.18), (22e-6, 1.2 if reach else 1.18)]
+    vddint += [(fall + 100e-9, 0.9), (rise, 0.9), (rise + 50e-9, 1.2 if reach else 1.18), (40e-6, 1.2 if reach else 1.18)]
     signals = {
         "v(vddint)": vddint,
         "v(selecthigh)": logic([fall, rise], start_high=True),
@@ -88,4 +100,4 @@ def uphop(fall=17e-6, rise=21e-6, landing=0.898, excursion=None, reach=True, don
         "v(xdut.xcore.xldo.gate)": [(0.0, 1.03), (rise, 1.03), (rise + 5e-9, 0.95), (rise + 60e-9, 1.03)],
         "v(vdd)": [(0.0, VDD)],
     }
-    return text(signals, end=22e-6)
+    return text(signals, end=40e-6)

@@ -9,6 +9,13 @@ clocked at 1 MHz, fires trial hops and keeps the lowest code whose hop does not 
 the settled level. The technique is the quick dropper of "VDD-Hopping Accelerators for On-Chip Power Supply
 Circuit to Achieve Nanosecond-Order Transient Time" (Onizuka et al., Section III).
 
+The way back up is the quick raiser of the same paper (Section II): an hv PMOS from VIN, driven to a fixed
+current by a replica on its gate, charges VDDINT from 0.9 V and is turned off by a second continuous-time
+comparator at a threshold below 1.2 V, so that its own turn-off delay carries VDDINT to the 1.2 V level. A
+second phase of the search keeps the highest of 16 raise codes whose up-hop does not trip a flag 10 mV above
+1.2 V. An over-voltage stop at 1.15 V ends any raise whose comparator has failed. With Arm low both hop
+comparators are off and the regulator alone makes each level change.
+
 Every block is hand-written transistor-level SPICE. The four blocks of the hop core, thr_string, thr_comp,
 drop_driver and dropper, are drawn by short KLayout scripts from the kit's PCells, pass the kit's DRC and LVS,
 and every bench simulates their extracted netlists (capacitance only). The regulator, hop_ctrl and us_comp are
@@ -34,9 +41,10 @@ capacitor, so the loop state held at a level comes back with it.
                               └──► us_comp ─► flag_low, flag_high    │
                                                                      │
  VDDINT ─► thr_string (code) ─► thr_comp ─► hop_ctrl ─► drop_driver ─► dropper
-                                              ▲   │ strobe, preset ─► us_comp
- SelectHigh ──────────────────────────────────┘   │ level ─► ldo_divider, ldo_comp, ldo_pass
- CLK, ResetN, SearchStart, FuseCode ─► search ◄── flags ─► DropCode, Done
+ VDDINT ─► raise_string (code) ─► raise_comp ─►  │ │ ─► raise_driver ─► raiser (VIN to VDDINT)
+ tap at 1.15 V ─► ov_stop ───────────────────────┘ │ strobe, preset, level ─► us_comp (flags of both levels)
+ SelectHigh (filtered both ways), Arm ─────────────┘ level ─► ldo_divider, ldo_comp, ldo_pass
+ CLK, ResetN, SearchStart, FuseCode, FuseRaise ─► search ◄── flags ─► DropCode, RaiseCode, Done
 ```
 
 ## 2. Pins
@@ -52,12 +60,15 @@ The pins are listed below.
 | VREF | input | 0.6 V | reference |
 | CLK | input | VDD | 1 MHz search clock |
 | ResetN | input | VDD | asynchronous reset of the search logic |
-| SelectHigh | input | VDD | 1 selects 1.2 V, 0 selects 0.9 V; a falling edge fires the dropper |
-| Trim[4:0] | input | VDD | output trim, 0.28 % a step, 10000 nominal |
-| SearchStart | input | VDD | rising edge starts the dropper search |
+| SelectHigh | input | VDD | 1 selects 1.2 V, 0 selects 0.9 V; a falling edge fires the dropper, a rising edge the raiser |
+| Arm | input | VDD | 1 arms the dropper at the 1.2 V level and the raiser at the 0.9 V level; 0 leaves level changes to the regulator |
+| Trim[4:0] | input | VDD | output trim, 0.224 % a step as simulated, 10000 nominal |
+| SearchStart | input | VDD | rising edge starts the dropper search and then the raise search |
 | FuseCode[3:0] | input | VDD | dropper code from reset until a search starts (1000 untrimmed) |
+| FuseRaise[3:0] | input | VDD | raise code from reset until the raise search starts (1000 untrimmed) |
 | DropCode[3:0] | output | VDD | dropper code in use |
-| Done | output | VDD | search finished and its verification hop landed inside 0.890 to 0.915 V |
+| RaiseCode[3:0] | output | VDD | raise code in use |
+| Done | output | VDD | both searches finished and each verification landed inside its band |
 
 ## 3. Results
 
