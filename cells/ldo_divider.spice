@@ -31,8 +31,8 @@ xmsw0  top    gate0 chain0 vddint sg13_lv_pmos w=20u l=0.13u ng=4 $ about 100 Oh
 xrtop  top      tap_low  vss   rppd w=1u l=271.68u  $ 69.9 kOhm, less the switch resistance at 10000
 xrlow  tap_low  fb09     vss   rppd w=1u l=7.01u    $ 1.87 kOhm, flag 10 mV below 0.9 V
 xrmid  fb09     tap_high vss   rppd w=1u l=10.37u   $ 2.73 kOhm, flag 15 mV above 0.9 V
-xrhigh tap_high tap_ov vss   rppd w=1u l=130.13u  $ 33.5 kOhm
-xrov   tap_ov   tap_low12 vss  rppd w=1u l=16.78u   $ 4.38 kOhm, over-voltage stop at 1.15 V
+xrhigh tap_high tap_ov vss   rppd w=1u l=138.79u  $ 35.7 kOhm
+xrov   tap_ov   tap_low12 vss  rppd w=1u l=8.12u    $ 2.16 kOhm, over-voltage stop at 1.17 V, above the top raise threshold
 xrlow12 tap_low12 fb12   vss   rppd w=1u l=3.82u    $ 1.05 kOhm, flag 10 mV below 1.2 V
 xrhigh12 fb12   tap_high12 vss rppd w=1u l=3.75u    $ 1.03 kOhm, flag 10 mV above 1.2 V
 xrbot  tap_high12 vss    vss   rppd w=1u l=482.28u  $ 124 kOhm, with the part above half of 250 kOhm
@@ -133,7 +133,7 @@ xmthigh124 swhigh124  trim4      vss vss sg13_hv_nmos w=2u   l=0.45u ng=1 $ hv, 
 
 * tap_ov, untrimmed: a safety stop needs no better than the 4.4 % of the trim range
 xcupov     vddint    tap_ov     cap_cmim w=31.57u l=31.57u $ 1.5 pF
-xcdnov     tap_ov    vss        cap_cmim w=29.78u l=29.78u $ 1.34 pF, ratio at 10000 less the ov_stop input
+xcdnov     tap_ov    vss        cap_cmim w=30.33u l=30.33u $ 1.39 pF, ratio at 10000 less the ov_stop input
 
 * ----------------------------------------------------------------------------
 * Level select

@@ -16,7 +16,7 @@ Nanosecond-Order Transient Time" (Onizuka et al., Section III).
 The way back up is the quick raiser of the same paper (Section II). An hv PMOS from VIN, held at about 19 mA by
 a replica on its gate, charges VDDINT from 0.9 V and is turned off by a second continuous-time comparator at a
 threshold below 1.2 V, so that its own turn-off delay carries VDDINT to the 1.2 V level. An over-voltage stop on
-a divider tap at 1.15 V ends any raise whose comparator has failed.
+a divider tap at 1.17 V, above the highest raise threshold, ends any raise whose comparator has failed.
 
 Both codes are trimmed on chip. A successive-approximation search clocked at 1 MHz fires trial hops and keeps
 the lowest dropper code whose hop does not trip a StrongARM flag set 10 mV below the settled 0.9 V, then the
@@ -44,7 +44,7 @@ The blocks are shown below. The regulator runs from VIN, the hop path and the lo
                                                                        │
    VDDINT ─► thr_string (code) ─► thr_comp ─► hop_ctrl ─► drop_driver ─► dropper
    VDDINT ─► raise_string (code) ─► raise_comp ─►  │ │ ─► raise_driver ─► raiser (VIN to VDDINT)
-   tap at 1.15 V ─► ov_stop ───────────────────────┘ │ strobe, preset, level ─► us_comp (flags of both levels)
+   tap at 1.17 V ─► ov_stop ───────────────────────┘ │ strobe, preset, level ─► us_comp (flags of both levels)
    SelectHigh (filtered both ways), Arm ─────────────┘ level ─► ldo_divider, ldo_comp, ldo_pass
    CLK, ResetN, SearchStart, FuseCode, FuseRaise ─► search ◄── flags ─► DropCode, RaiseCode, Done
 

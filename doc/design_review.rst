@@ -660,7 +660,8 @@ covers it. A finding marked *to come* belongs to the load-step catchers (H1, H9,
      - A raise whose comparator is dead runs on, past 1.32 V within 2.6 ns at fast_hot.
      - Overstresses every lv device on VDDINT.
      - raise_comp reads "above" unbiased or without its bias current; an over-voltage stop on a divider tap at
-       1.15 V, biased while the raiser latch is set, resets the latch; a 6 ns timeout behind both.
+       1.17 V, above the top raise threshold, biased while the raiser latch is set, resets the latch; a 6 ns
+       timeout behind both.
      - Planted fault raise_comp_stuck against uphop_peak; raise_safety at fast_hot.
    * - J2
      - The landing moves about 25 mV over VIN at a fixed code, and the over-travel of 160 to 250 mV must be

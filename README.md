@@ -13,7 +13,7 @@ The way back up is the quick raiser of the same paper (Section II): an hv PMOS f
 current by a replica on its gate, charges VDDINT from 0.9 V and is turned off by a second continuous-time
 comparator at a threshold below 1.2 V, so that its own turn-off delay carries VDDINT to the 1.2 V level. A
 second phase of the search keeps the highest of 16 raise codes whose up-hop does not trip a flag 10 mV above
-1.2 V. An over-voltage stop at 1.15 V ends any raise whose comparator has failed. With Arm low both hop
+1.2 V. An over-voltage stop at 1.17 V ends any raise whose comparator has failed. With Arm low both hop
 comparators are off and the regulator alone makes each level change.
 
 Every block is hand-written transistor-level SPICE. The four blocks of the hop core, thr_string, thr_comp,
@@ -42,7 +42,7 @@ capacitor, so the loop state held at a level comes back with it.
                                                                      │
  VDDINT ─► thr_string (code) ─► thr_comp ─► hop_ctrl ─► drop_driver ─► dropper
  VDDINT ─► raise_string (code) ─► raise_comp ─►  │ │ ─► raise_driver ─► raiser (VIN to VDDINT)
- tap at 1.15 V ─► ov_stop ───────────────────────┘ │ strobe, preset, level ─► us_comp (flags of both levels)
+ tap at 1.17 V ─► ov_stop ───────────────────────┘ │ strobe, preset, level ─► us_comp (flags of both levels)
  SelectHigh (filtered both ways), Arm ─────────────┘ level ─► ldo_divider, ldo_comp, ldo_pass
  CLK, ResetN, SearchStart, FuseCode, FuseRaise ─► search ◄── flags ─► DropCode, RaiseCode, Done
 ```
