@@ -168,8 +168,10 @@ VREF at 0.6 V through 2 kOhm.
 4. Electrical characteristics
 =============================
 
-The figures below come from one run of ``signoff run signoff/ducdrop.toml``, recorded in full, with its date
-and commit, in results/signoff_model_logic.md. In that run the four drawn blocks of the hop core (thr_string,
+The tables of sections 4.1 and 4.2 are from the macro before the raiser and the select filter were added; no
+whole sign-off of the macro with the raiser has finished yet. The raise path's figures are in section 4.3,
+from the runs recorded in results/raiser_runs.md. The tables below come from one run of ``signoff run
+signoff/ducdrop.toml``, recorded in full, with its date and commit, in results/signoff_model_logic.md. In that run the four drawn blocks of the hop core (thr_string,
 thr_comp, drop_driver, dropper) were simulated from their extracted netlists (capacitance only) and every other
 block from its schematic; the Source column marks such figures *extracted core*. Figures marked *model* come
 from the real-number model. Each limit is the specification's, or the project's own where the row says *own*.
@@ -376,6 +378,96 @@ with VIN up) are shown below, from the run above, drawn by doc/curves.py.
 .. image:: curve_startup.png
    :alt: VIN, VDD and VDDINT during the start-up sequences
 
+4.3 Raise path
+--------------
+
+The figures of the raise path are given below, from the runs recorded in results/raiser_runs.md: the block
+benches at the three corners, and the system bench of the sign-off run in CI on commit e4ef51d, whose slow_cold
+run gave no figure (its operating point failed). Each limit is the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 38 12 10 10 10 20
+
+   * - Parameter
+     - Limit
+     - typical
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Up-hop until VDDINT stays within 1.5 % of 1.2 V, worst of 0.1, 1 and 2 mA
+     - at most 20 ns
+     - 9.96 ns
+     - no figure
+     - 8.00 ns
+     - system bench
+   * - The same, mismatch samples 1 to 4 and 6
+     - at most 20 ns
+     - 9.7 to 61.3 ns
+     -
+     -
+     - system bench, missed
+   * - Highest VDDINT after an up-hop
+     - at most 1.218 V
+     - 1.206 V
+     - no figure
+     - 1.206 V
+     - system bench
+   * - Down-hop, SelectHigh to within 15 mV of 0.9 V, 0.1 mA
+     - at most 20 ns
+     - 8.02 ns
+     - no figure
+     - 5.90 ns
+     - system bench
+   * - Codes found, dropper and raise
+     -
+     - 0110, 1011
+     - no figure
+     - 0100, 1011
+     - system bench
+   * - VDDINT off its level after 1 and 2 ns select pulses of either polarity
+     - at most 1.5 %
+     - 0.11 %
+     -
+     -
+     - select_pulses bench
+   * - Highest VDDINT when Arm falls 4 to 6 ns into a raise
+     - at most 1.32 V
+     -
+     -
+     - 1.262 V
+     - raise_safety bench
+   * - Raiser current at VDDINT 1.1 V
+     - at least 15 mA
+     - 19.31 mA
+     - 18.88 mA
+     - 18.83 mA
+     - raiser bench
+   * - Raiser current change over VIN 1.62 to 1.98 V
+     - at most 5 %
+     - 1.24 %
+     - 1.95 %
+     - 1.53 %
+     - raiser bench
+   * - raise_driver delay, slower edge
+     - at most 1 ns at typical
+     - 0.90 ns
+     - 1.62 ns
+     - 0.65 ns
+     - raiser bench
+   * - raise_comp delay at 100 mV/ns
+     - at most 0.5 ns at typical
+     - 0.40 ns
+     - 0.48 ns
+     - 0.45 ns
+     - raise_comp bench
+   * - Over-voltage stop delay
+     - at most 0.6 ns
+     - 0.42 ns
+     - 1.03 ns
+     - 0.50 ns
+     - ov_stop bench
+
 5. Hop timing and search sequence
 =================================
 
@@ -398,8 +490,10 @@ The two latches can never be set together. With Arm low neither comparator is ar
 makes each level change.
 
 The timing of the hop control is given below. The values were measured on the transistor circuits of hop_ctrl,
-drop_driver and dropper by the model bench's block simulation at typical (``signoff sim signoff/ducdrop.toml
-model --corner typical``, the run that wrote model/params_typical.svh).
+drop_driver, dropper, raise_comp and raise_driver by the model bench's block simulations at typical (``signoff
+sim signoff/ducdrop.toml model --corner typical`` on 2026-12-23, the run that wrote model/params_typical.svh).
+The raise strobe, the raise timeout and the over-voltage stop's delay are design values that no block
+simulation gives yet.
 
 .. list-table::
    :header-rows: 1
@@ -408,30 +502,45 @@ model --corner typical``, the run that wrote model/params_typical.svh).
    * - Parameter
      - typical
      - Note
-   * - Shortest SelectHigh rise taken as a request
-     - 5.8 ns
-     - shorter pulses move neither the level nor VDDINT
-   * - Armed time after a rise
-     - 133 ns
-     - a fall before it waits for the comparator to arm, then fires
-   * - SelectHigh fall to dropper drive
-     - 0.59 ns
+   * - Select filter, each edge
+     - 4.6 ns
+     - a pulse of either polarity shorter than this moves nothing
+   * - Armed time after a filtered edge
+     - 105 ns
+     - an edge before it waits for its comparator to arm, then fires
+   * - Filtered fall to dropper drive
+     - 0.49 ns
      -
-   * - Driver delay, rising and falling
+   * - Dropper driver delay, rising and falling
      - 0.09 ns
      -
    * - Dropper timeout
-     - 8.2 ns
+     - 8.3 ns
      - the dropper is released even if the comparator never falls
    * - Flag strobe after the dropper is released
      - 3.0 to 6.2 ns
      -
-   * - Flag preset after a fall
-     - 3.2 ns
+   * - Flag preset after each filtered edge
+     - 3.0 ns
      - both flags read tripped until the strobe
-   * - Pass-gate tie of the lag network after a level fall
+   * - Raise comparator, input crossing to above
+     - 0.41 ns
+     - 100 mV/ns of VDDINT
+   * - Raise driver, input to raiser gate halfway, on and off
+     - 1.57 and 0.51 ns
+     -
+   * - Raise timeout
+     - about 6 ns
+     - RC timer of hop_ctrl, not simulated alone; the model uses 8.2 ns
+   * - Flag strobe after the raiser is released
+     - 30 to 33 ns
+     - design value
+   * - Over-voltage stop
+     - 1.17 V
+     - from the divider's tap, at trim 10000
+   * - Pass-gate tie of the lag network after a level change
      - 23 ns
-     - the hop window
+     - the hop window, after falls and rises
 
 5.2 Search sequence
 -------------------
@@ -459,6 +568,24 @@ search ends, so VDDINT then follows SelectHigh.
 A SearchStart rise while a search runs is ignored, and so is a SearchStart held high through the reset. A new
 search starts only from a rise seen after SearchStart has been low while the logic is idle.
 
+The flags, and so the bands that Done stands for, lie at the levels below. Each is VREF over the tap's ratio of
+VDDINT, from the model bench's simulation of the divider at typical and trim 10000 (the run of section 5.1); the
+StrongARMs' own offsets add to them (section 4.1).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Level
+     - Low flag
+     - High flag
+   * - 0.9 V
+     - 0.891 V
+     - 0.916 V
+   * - 1.2 V
+     - 1.190 V
+     - 1.210 V
+
 The search at typical is shown below: the hop at the reset code, the four trials and the verification hop,
 then the up-hop that follows. It is the system bench of the run in section 4, drawn by doc/curves.py.
 
@@ -468,48 +595,33 @@ then the up-hop that follows. It is the system bench of the run in section 4, dr
 6. Supply current
 =================
 
-The supply current at both levels is given below, at 0.1 mA of load and with the load's own current taken out.
-At the 1.2 V level the threshold comparator is armed and its string and tail current flow. At the 0.9 V level,
-after a hop, both hop comparators are disabled. The typical figures come from the iq bench of the run in
-section 4. The other corners come from the same bench run on its own with the same netlists (``signoff sim
-signoff/ducdrop.toml iq --corner slow_cold,fast_hot`` on commit 7cf43cf), because the specification states the
-quiescent limit at typical only.
+The supply current depends on the mode. With Arm low both hop comparators are off and the raise string is
+unbiased, so the macro draws only the regulator's and the bias currents; the quiescent limit is stated for this
+mode. With Arm high the threshold comparator is biased at the 1.2 V level (about 320 uA from VDD at typical), the
+raise comparator at the 0.9 V level (267 uA at typical, raise_comp bench), the raise string draws 13 uA from
+VDDINT, the raiser's local reference about 41 uA, and the over-voltage stop runs only during a raise.
+
+The figures below are at 0.1 mA of load with the load's own current taken out, from the iq bench at typical
+(``signoff sim signoff/ducdrop.toml iq --corner typical`` on 2026-12-23, on the circuits of commit b212311).
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+   :widths: 50 25
 
-   * - Supply current
+   * - Supply current, Arm low
      - typical
-     - slow_cold
-     - fast_hot
-   * - 0.9 V level, comparators disabled: VIN, less the load
-     - 151.7 uA
-     - 130.0 uA
-     - 180.9 uA
-   * - 0.9 V level, comparators disabled: VDD
+   * - 0.9 V level: VIN, less the load
+     - 251.7 uA
+   * - 0.9 V level: VDD
      - 2.0 uA
-     - 1.5 uA
-     - 3.4 uA
-   * - 0.9 V level, total (limit 180 uA at typical)
-     - 153.6 uA
-     - 131.5 uA
-     - 184.3 uA
-   * - 1.2 V level, threshold comparator armed: VIN, less the load
-     - 142.4 uA
-     - 121.5 uA
-     - 170.9 uA
-   * - 1.2 V level, threshold comparator armed: VDD
-     - 411.7 uA
-     - 190.6 uA
-     - 565.3 uA
-   * - 1.2 V level, total
-     - 554.1 uA
-     - 312.0 uA
-     - 736.1 uA
+   * - 0.9 V level, total less the load (limit 180 uA)
+     - 153.7 uA
+   * - 1.2 V level, total less the load
+     - 144.4 uA
 
-All figures are from transistors with the hop core extracted. The total at fast_hot exceeds 180 uA; the limit is
-stated at typical, and the figure is listed in signoff/pending.
+The VIN figure includes the 0.1 mA load, which the total takes out. The current with Arm high was not taken from
+a transient in this cut; the armed-current row comes with the load-step catchers. At fast_hot the Arm-low total
+was 184.3 uA before the raiser was added (listed in signoff/pending); it was not measured again.
 
 7. Load step
 ============
@@ -592,86 +704,70 @@ unchanged and models every other block by its equations:
 - The threshold comparator falls a fixed delay after the string's overdrive, integrated over time, has reached a
   fitted area. The threshold of each code is taken with VDDINT falling at the hop's rate, so it holds the
   string's dynamic ratio and the comparator's own offset.
-- The hop control follows hop_ctrl as delays and latches, and each flag compares its tap with VREF at the strobe.
+- The raiser adds a current tabulated against VDDINT with its driver on (about 19.9 mA at typical), and the raise
+  comparator rises a fixed delay after VDDINT crosses the raise threshold of the code in use.
+- The hop control follows hop_ctrl as delays and latches behind the select filter, and each flag compares its
+  tap with VREF at the strobe, with the taps of the level in use.
 
 The model bench (``model``) simulates thr_string, thr_comp, hop_ctrl, drop_driver, the dropper, the dividers,
-us_comp and the regulator at the corner it runs at, writes every parameter into its run folder, runs the model in
-Icarus, and runs one transistor down-hop of the whole macro at the same fused code. The code is the one whose
-model landing lies nearest 0.900 V, so neither run needs a search. The figures below are from the run in
-section 4 at typical. The slow_cold and fast_hot figures come from the same bench run outside the sign-off on
-the model and circuits of commit 7cf43cf, with an earlier SearchStart synchroniser in the RTL, which the
-down-hop does not use.
+us_comp, the regulator, the raiser with its driver, raise_string and raise_comp at the corner it runs at, writes
+every parameter into its run folder, runs the model in Icarus, and runs one transistor down-hop of the whole
+macro at the same fused code. The code is the one whose model landing lies nearest 0.900 V, so neither run needs
+a search. The figures below are from ``signoff sim signoff/ducdrop.toml model --corner typical`` on 2026-12-23,
+on the circuits of commit e4ef51d; the down-hops are timed from SelectHigh, through the select filter. The
+model was not run at slow_cold and fast_hot in this cut.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 50 25 25
 
    * - Figure
      - Limit
      - typical
-     - slow_cold
-     - fast_hot
    * - Code of the compared hop
      -
-     - 0111
-     - 1001
-     - 0101
+     - 0110
    * - Down-hop, model
      -
-     - 3.361 ns
-     - 5.990 ns
-     - 2.209 ns
-   * - Down-hop, transistors (extracted core)
+     - 7.951 ns
+   * - Down-hop, transistors
      -
-     - 3.395 ns
-     - 6.077 ns
-     - 2.235 ns
+     - 8.003 ns
    * - Model error (model_agreement)
-     - at most 15 % at typical
-     - 1.02 %
-     - 1.43 %
-     - 1.14 %
-   * - Up-hop at 2 mA to 1.185 V, model
+     - at most 15 %
+     - 0.66 %
+   * - Up-hop at 2 mA to 1.185 V at FuseRaise 1000, model
      -
-     - 67.5 ns
-     - 81.7 ns
-     - 56.6 ns
-   * - Code found by the model's search, model
+     - 43.1 ns
+   * - Codes found by the model's search, dropper and raise
      -
-     - 0110
-     - 1001
-     - 0101
-
-The model's up-hop is slower than the transistors' (55.7, 74.6 and 49.3 ns), because its loop is fitted to a
-0.1 mA load step and is only approximate for the large signal of an up-hop.
+     - 0110, 1011
 
 The model also carries the record too long for CI. ``make model-mc`` runs the model's search over 1000 draws of
-the offsets of the threshold comparator (sigma 11.97 mV, from 10 mismatch samples of the thr_comp bench) and of
-the two flags (2.28 and 1.92 mV, from the flag_offset bench), seed 1, with the parameters at typical. Its record
-is results/model_search_mc.md. The figures below are from the model.
+the offsets of the threshold comparator, both flags, the OTA and the raise comparator, seed 1. Its record,
+results/model_search_mc.md, was made with the raise path's estimated parameters, before the block simulations
+of the raise path gave the present ones, and has not been made again. The figures below are from it.
 
 .. list-table::
    :header-rows: 1
    :widths: 50 50
 
-   * - Figure (model, 1000 draws)
+   * - Figure (model, 1000 draws, estimated raise parameters)
      - Result
-   * - Codes found
-     - 0000 to 1111, 515 of 1000 between 0101 and 0111
    * - Undershoot after the search
-     - 1.36 to 16.6 mV, median 2.73 mV, none above 30 mV
-   * - Landing of the verification hop
-     - 0.8842 to 0.9115 V
+     - 1.38 to 19.00 mV, median 3.05 mV, none above 30 mV
+   * - Up-hop peak of the raise verification
+     - 1.1951 to 1.2229 V, median 1.2087 V
    * - Runs that ended without Done
-     - 13, each landing 0.09 to 0.82 mV below the low flag's level
+     - 27, raise codes 12.4 mV apart against the band left between the offset 1.2 V flags
 
 10. Search logic
 ================
 
 rtl/search.sv is mapped to sg13g2_stdcell by the kit's stock OpenROAD flow, run by flow/run.sh from flow/config.mk
 and flow/search.sdc. The flags are timed as inputs launched by the logic's own select edge and settled 100 ns
-after it, and the outputs must settle within 50 ns of the clock. The figures below are from the flow bench of the
-run in section 4, timed by OpenSTA on the routed design with its extracted parasitics, one Liberty corner at a
+after it, and the outputs must settle within 50 ns of the clock. The figures below are from one run of
+flow/run.sh on the two-phase search (2026-12-23, the RTL of commit b212311), timed by OpenSTA on the routed design with its extracted parasitics, one Liberty corner at a
 time and with a 5 % derate. The flow's own LVS step fails as installed and is not run.
 
 .. list-table::
@@ -684,19 +780,19 @@ time and with a 5 % derate. The flow's own LVS step fails as installed and is no
      - fast (1.32 V, -40 C)
    * - Setup slack at 1 MHz
      - at least 0
-     - 48.50 ns
-     - 49.24 ns
+     - 48.33 ns
+     - 49.17 ns
    * - Hold slack
      - at least 0
-     - 0.308 ns
-     - 0.100 ns
+     - 0.312 ns
+     - 0.102 ns
    * - Routing and antenna violations
      - 0
      - 0
      -
    * - Cells without fill, area
      -
-     - 105 cells, 1871 um2
+     - 197 cells, 3228 um2
      -
 
 The logic's own bench (tb/, the search_rtl bench) runs the search around the model in Icarus. It checks every
@@ -704,7 +800,12 @@ true code from 0000 to 1111 against an exhaustive reference of one hop a code, e
 tripping, the threshold comparator stuck above and stuck below, the flags 13 ns late (the latest seen in the
 transistor system bench at slow_cold), SearchStart during a search and in its last clock, ResetN during a search,
 SearchStart held through reset, FuseCode from reset and replaced by the search, and SelectHigh high and low at
-SearchStart. All 29 cases passed in the run of section 4. Its reset test found no unknown output at five times
+SearchStart. For the raise phase it checks every true raise code, every raise trial tripping and none, the raise
+comparator stuck above and stuck below, SearchStart and ResetN during the raise phase, and a verification that
+lands a fraction of a mV beyond the flag its trial passed. With the model parameters of the raise path's block
+simulations 50 of the 52 cases pass (``signoff sim signoff/ducdrop.toml search_rtl --corner typical`` on
+2026-12-23); raise_1110 and verify_kept_code fail in how they are built from the calibration, as signoff/pending
+says. Its reset test found no unknown output at five times
 around a reset, with the inputs known and with every input unknown before the reset.
 
 11. Layout
@@ -751,13 +852,15 @@ block's own sign-off configuration.
 
 The following figures are not met or not specified, and each is listed in signoff/pending.
 
-- The up-hop at 0.1 mA stays outside 1.5 % of 1.2 V for 717 to 893 ns (stretch limit 300 ns), because the OTA's
-  output current slews the pass gate back after the overshoot.
-- VIN rejection at 1 MHz is 15.9 dB at slow_cold (stretch limit 30 dB).
-- The flag StrongARMs and the OTA exceed their own offset budgets (3 and 4.5 mV, 3 sigma). The undershoot row
-  under mismatch still holds.
-- A fast load step moves VDDINT by up to 394 mV (section 7).
-- When the verification hop lands within a fraction of a mV of the low flag, Done depends on the hop history;
-  about 1.3 % of the model's offset draws end without Done.
+- VIN rejection at 1 MHz is below the 30 dB stretch limit (25.6 dB at typical in this cut, 15.9 dB at
+  slow_cold in the run before the raiser).
+- The 0.9 V flag StrongARMs and the OTA exceed their own offset budgets (3 and 4.5 mV, 3 sigma), and the 1.2 V
+  flag StrongARMs have no offset bench yet.
+- A fast load step moves VDDINT by up to 386 mV at 0.9 V (section 7); the load-step catchers are not built.
 - A hop within about 2 us of a level change uses the loop state held before that change.
-- The supply current at the 0.9 V level is 184.3 uA at fast_hot; the 180 uA limit is stated at typical.
+- Two cases of the logic bench fail with the simulated raise parameters (section 10), and the model's yield run
+  has not been made again with them.
+- The tester formula uses the trim step at 0.9 V (0.224 %), while the step at 1.2 V, where the reading is
+  taken, is 0.242 %.
+- The supply current with Arm low was 184.3 uA at fast_hot before the raiser; the 180 uA limit is stated at
+  typical.

@@ -742,3 +742,20 @@ The raiser added the following to the architecture. Each change answers the case
        NMOS VGS across an rppd, whose corner moves cancel, so the raiser gives 18.8 to 19.3 mA at every
        corner.
      - raiser bench: raiser_current, raiser_vin, raise_driver_delay.
+
+12. CPU time with the raiser
+============================
+
+J5 asks for the CPU budget to be redone from a timed run. One system run at typical, with both searches and
+the up-hops at 1 and 2 mA, 36 us in all, took 18 min 7 s of one core (``time signoff sim
+signoff/ducdrop.toml system --corner typical --samples 0`` on 2026-12-23, on the working tree that became
+commit b212311), against 2.8 CPU-minutes for the 22.5 us run before the raiser. The select-pulse bench at
+typical took about 33 CPU-minutes. An idle transient of the whole macro showed where the time goes: each
+accepted step costs about twice what it did, because the hop control, the flags of both levels and the raise
+path roughly doubled the number of transistors, and each trial of the raise search is a fast edge of its own.
+
+The whole sign-off therefore needs about 600 CPU-minutes, or about 80 minutes on 8 cores, well over the 30
+minutes that CI aims at; the longest benches get 90 minutes a run. The supply-end bench runs at the typical
+corner only, as the temperature bench does. No whole run has finished yet: the one started in CI on commit
+e4ef51d was stopped during its system bench (results/raiser_runs.md), whose first eight runs took about 20
+minutes of wall time on 8 cores. The item stays in signoff/pending until the step cost comes down.

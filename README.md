@@ -72,8 +72,17 @@ The pins are listed below.
 
 ## 3. Results
 
-The figures below come from one run of `signoff run signoff/ducdrop.toml`, recorded in full, with the date and
-the commit it ran on, in results/signoff_model_logic.md; doc/datasheet.rst gives the same figures as a
+The raise path has no finished sign-off run yet. Its figures are recorded in results/raiser_runs.md: block
+benches at the three corners, the macro benches at typical one at a time, and the system bench of a sign-off
+run in CI on a clean clone of commit e4ef51d, stopped during that bench. At typical and fast_hot the macro hops,
+runs both searches and lands, with up-hops within 1.5 % of 1.2 V after at most 10.0 ns and peaking at most
+1.206 V, and down-hops within 8.0 ns of SelectHigh. At slow_cold and in one mismatch sample the system bench's
+operating point failed, and another mismatch sample kept a raise code whose up-hops at 1 and 2 mA land 21 mV
+low and settle only after 61 ns; both are open (Design failures, section 8; signoff/pending).
+
+The table below is from the macro before the raiser and the select filter were added, from one run of
+`signoff run signoff/ducdrop.toml`, recorded in full, with the date and the commit it ran on, in
+results/signoff_model_logic.md; doc/datasheet.rst gives the same figures as a
 datasheet. In that run the four drawn blocks of the hop core (thr_string, thr_comp, drop_driver, dropper) were
 simulated from their extracted netlists (capacitance only) and every other block from its schematic; the Netlist
 column says so for each row as *hop core extracted*. A figure marked *model* comes from the real-number model.
@@ -139,6 +148,9 @@ VIN 1.62 V, fast transistors with slow passives, slow and cold at VIN 1.98 V) we
 bench above; the design review, section 7, gives their figures.
 
 ## 4. CPU time
+
+With the raise path one system run takes about 18 CPU-minutes at typical and the whole sign-off about 600
+(design review, section 12). Before it:
 
 The whole `signoff run signoff/ducdrop.toml` of results/signoff_model_logic.md took 17 min 7 s on 8 cores
 (107.3 CPU-minutes), of which the planted faults took 168 s. The model bench takes about 3 CPU-minutes, the

@@ -2,7 +2,9 @@
 
 Command: `make model-mc`, run on 2026-12-23.
 
-The model (model/ducdrop_model.sv with the search RTL rtl/search.sv) ran with the parameters of model/params_typical.svh, 1000 times, each with its own draw of the five offsets below (Python random, seed 1). Each run follows the system bench: a hop at the fused code 1000, FuseRaise 1000, Arm high, SearchStart at 6.2 us with SelectHigh low, 0.1 mA, trim 10000, until 30 us. The search ends with the select given back to SelectHigh, so its last hop is a down-hop at the code found. The undershoot is the settled VDDINT of the last 200 ns less the lowest VDDINT after that hop, the landing is the lowest VDDINT within 20 ns of it, and the up-hop peak is the highest VDDINT of the raise verification.
+The model (model/ducdrop_model.sv with the search RTL rtl/search.sv) ran with the parameters that model/params_typical.svh held then, 1000 times, each with its own draw of the five offsets below (Python random, seed 1). Each run follows the system bench: a hop at the fused code 1000, FuseRaise 1000, Arm high, SearchStart at 6.2 us with SelectHigh low, 0.1 mA, trim 10000, until 30 us. The search ends with the select given back to SelectHigh, so its last hop is a down-hop at the code found. The undershoot is the settled VDDINT of the last 200 ns less the lowest VDDINT after that hop, the landing is the lowest VDDINT within 20 ns of it, and the up-hop peak is the highest VDDINT of the raise verification.
+
+At that run the raise path's parameters were still the design's estimates (raise thresholds 0.92 V plus 13.3 mV a code, a raiser of 20 mA flat, 0.5 ns through raise_comp, 1 ns through raise_driver each way, the over-voltage stop at 1.15 V). The committed parameters now come from the block simulations of the raise path (raise thresholds 0.98 V plus 12.0 mV a code, about 19.9 mA, the stop at 1.17 V), and this record has not been made again with them.
 
 ## 1. Offset draws
 
