@@ -137,6 +137,26 @@ def simulate(folder, name, text):
     check_run(folder, name, subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True))
 
 
+def search_and_hop(folder, root, netlist, search, hops):
+    """A search deck, then one hop deck a condition at the codes it kept, each printing its figures.
+
+    search is (title, header); hops maps a condition's name to (title, header). Returns each
+    condition's hop figures."""
+    title, header = search
+    simulate(folder, "search", deck(title, header, netlist, root, fuse_params(8, 8), SEARCH))
+    code, raise_code = searched_codes(read_table(os.path.join(folder, "search.dat"), SEARCH_COLUMNS))
+    print(f"code = {code}")
+    print(f"raise_code = {raise_code}")
+
+    results = {}
+    for name, (title, header) in hops.items():
+        simulate(folder, name, deck(title, header, netlist, root, fuse_params(code, raise_code), HOP.format(name=name)))
+        results[name] = hop_figures(read_table(os.path.join(folder, f"{name}.dat"), ["v(vddint)"]), name)
+        for figure, value in results[name].items():
+            print(f"{figure} = {value:.5g}")
+    return results
+
+
 def main():
     try:
         folder, root = os.environ["SIGNOFF_DIR"], os.getcwd()
@@ -144,19 +164,8 @@ def main():
             header = handle.read()
         netlist = os.environ["SIGNOFF_NETLIST"]
 
-        search_header = at_temperature(header, SEARCH_TEMP)
-        simulate(folder, "search", deck("search", search_header, netlist, root, fuse_params(8, 8), SEARCH))
-        code, raise_code = searched_codes(read_table(os.path.join(folder, "search.dat"), SEARCH_COLUMNS))
-        print(f"code = {code}")
-        print(f"raise_code = {raise_code}")
-
-        for name, temp in HOP_TEMPS.items():
-            text = deck(f"hop at {temp} C", at_temperature(header, temp), netlist, root,
-                        fuse_params(code, raise_code), HOP.format(name=name))
-            simulate(folder, name, text)
-            data = read_table(os.path.join(folder, f"{name}.dat"), ["v(vddint)"])
-            for figure, value in hop_figures(data, name).items():
-                print(f"{figure} = {value:.5g}")
+        search_and_hop(folder, root, netlist, ("search", at_temperature(header, SEARCH_TEMP)),
+                       {name: (f"hop at {temp} C", at_temperature(header, temp)) for name, temp in HOP_TEMPS.items()})
     except (MeasureError, KeyError, OSError) as error:
         print(f"crosstemp: {error}", file=sys.stderr)
         return 1
