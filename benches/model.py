@@ -191,7 +191,7 @@ xrc    vdd 0 rout rref rarm ibr above raise_comp
 vin_d  din    0 pwl(0 0 20n 0 20.02n {{vdd}} 40n {{vdd}} 40.02n 0)
 ibd    vdd    nbd 2u
 xnbd   nbd    nbd 0 0 sg13_hv_nmos w=4u l=2u ng=1
-xrd    vin vdd 0 vdd din vdd nbd dgate raise_driver
+xrd    vin vdd 0 vdd din vin nbd dgate raise_driver
 vrd    rd_d   0 1.1
 xrr    vin rd_d dgate raiser
 .control
