@@ -89,6 +89,10 @@ xcload  vddint vss cap_cmim w=365u l=365u
 iload   vddint vss dc 2m
 
 .control
+* Newton's method from ngspice's first guess failed at slow_cold. Each operating point
+* below, those of the ac analyses included, is found by ngspice's transient method: 10 us
+* of the circuit powered at its DC sources in 10 ns steps, then Newton's method from there.
+optran 0 0 0 10n 10u 0
 save fb vprobe#branch vdd_src
 op
 let vdd_now = v(vdd_src)

@@ -803,9 +803,8 @@ SearchStart held through reset, FuseCode from reset and replaced by the search, 
 SearchStart. For the raise phase it checks every true raise code, every raise trial tripping and none, the raise
 comparator stuck above and stuck below, SearchStart and ResetN during the raise phase, and a verification that
 lands a fraction of a mV beyond the flag its trial passed. With the model parameters of the raise path's block
-simulations 50 of the 52 cases pass (``signoff sim signoff/ducdrop.toml search_rtl --corner typical`` on
-2026-12-23); raise_1110 and verify_kept_code fail in how they are built from the calibration, as signoff/pending
-says. Its reset test found no unknown output at five times
+simulations every one of the 52 cases passes (``signoff sim signoff/ducdrop.toml search_rtl --corner typical``
+on 2026-12-23). Its reset test found no unknown output at five times
 around a reset, with the inputs known and with every input unknown before the reset.
 
 11. Layout
@@ -858,8 +857,7 @@ The following figures are not met or not specified, and each is listed in signof
   flag StrongARMs have no offset bench yet.
 - A fast load step moves VDDINT by up to 386 mV at 0.9 V (section 7); the load-step catchers are not built.
 - A hop within about 2 us of a level change uses the loop state held before that change.
-- Two cases of the logic bench fail with the simulated raise parameters (section 10), and the model's yield run
-  has not been made again with them.
+- The model's yield run has not been made again with the simulated raise parameters.
 - The tester formula uses the trim step at 0.9 V (0.224 %), while the step at 1.2 V, where the reading is
   taken, is 0.242 %.
 - The supply current with Arm low was 184.3 uA at fast_hot before the raiser; the 180 uA limit is stated at

@@ -19,11 +19,12 @@ module offset_calibration;
   search_lane #(.OFFSET_THR_V( 0.04)) lane_plus  ();
   search_lane                         lane_level ();
 
-  // Raise landings at two raise comparator offsets, in the linear range of
-  // every code, and a plain search for the verification case.
-  search_lane                           raise_zero ();
-  search_lane #(.OFFSET_RAISE_V(0.01))  raise_plus ();
-  search_lane                           raise_search ();
+  // Raise landings at four raise comparator offsets. The top codes need the
+  // negative ones, where the over-voltage stop bends their landings.
+  search_lane #(.OFFSET_RAISE_V(-0.04)) raise_far   ();
+  search_lane #(.OFFSET_RAISE_V(-0.02)) raise_minus ();
+  search_lane                           raise_zero  ();
+  search_lane #(.OFFSET_RAISE_V(0.01))  raise_plus  ();
 
   real  offset  [0:POINTS-1];
   real  landing [0:POINTS-1][0:15];
@@ -32,9 +33,45 @@ module offset_calibration;
   real  flag_high12_v;
   int   finished = 0;
 
-  localparam int  RAISE_FINISHED   = 3;
+  localparam int  VERIFY_TRIES     = 8;
+  localparam int  RAISE_POINTS     = 4;
+  localparam int  RAISE_FINISHED   = RAISE_POINTS + VERIFY_TRIES;
   localparam real RAISE_POINT_V    = 0.01;
   int   raise_finished = 0;
+
+  // Searches at several raise comparator offsets for the verification case,
+  // which needs a raise verification that lands above the trial it repeats.
+  // Which way the two differ depends on the state the hops leave, so the
+  // offsets are taken in turn until one gives that order.
+  function automatic real verify_try_offset(input integer index);
+    return 0.005 * ((index + 1) / 2) * (index % 2 == 1 ? 1.0 : -1.0);
+  endfunction
+
+  real        try_trial  [0:VERIFY_TRIES-1];
+  real        try_verify [0:VERIFY_TRIES-1];
+  logic       try_ended  [0:VERIFY_TRIES-1];
+  logic [3:0] try_code   [0:VERIFY_TRIES-1];
+  string      try_text   [0:VERIFY_TRIES-1];
+
+  for (genvar index = 0; index < VERIFY_TRIES; index++) begin : verify_try
+    search_lane #(.OFFSET_RAISE_V(verify_try_offset(index))) lane ();
+
+    initial begin
+      lane.start(4'b1000, 1'b1);
+      lane.search();
+      try_trial[index]  = 0.0;
+      try_verify[index] = 0.0;
+      for (int raise = 0; raise < lane.raises - 1; raise++)
+        if (lane.raise_tried[raise] === lane.found_raise)
+          try_trial[index] = lane.raise_landing[raise];
+      if (lane.raises > 0)
+        try_verify[index] = lane.raise_landing[lane.raises - 1];
+      try_ended[index] = lane.ended && lane.raises == 5;
+      try_code[index]  = lane.found_raise;
+      try_text[index]  = lane.outcome();
+      raise_finished++;
+    end
+  end
 
   initial begin
     lane_minus.start(4'b1000, 1'b1);
@@ -90,6 +127,18 @@ module offset_calibration;
   end
 
   initial begin
+    raise_far.start(4'b0110, 1'b1);
+    raise_far.raise_reference(4'b0110);
+    raise_finished++;
+  end
+
+  initial begin
+    raise_minus.start(4'b0110, 1'b1);
+    raise_minus.raise_reference(4'b0110);
+    raise_finished++;
+  end
+
+  initial begin
     raise_zero.start(4'b0110, 1'b1);
     raise_zero.raise_reference(4'b0110);
     raise_finished++;
@@ -101,47 +150,45 @@ module offset_calibration;
     raise_finished++;
   end
 
-  initial begin
-    raise_search.start(4'b1000, 1'b1);
-    raise_search.search();
-    raise_finished++;
-  end
 
   // ==========================================================================
   // Raise offsets
   // ==========================================================================
 
-  // landing midway between code and code + 1, half a step above code 15 for code 15
-  function automatic real raise_middle(input int point, input int code);
-    real landing [0:15];
-    for (int index = 0; index < 16; index++)
-      landing[index] = point == 0 ? raise_zero.rref_landing[index] : raise_plus.rref_landing[index];
-    if (code == 15)
-      return 1.5 * landing[15] - 0.5 * landing[14];
-    return 0.5 * (landing[code] + landing[code + 1]);
-  endfunction
+  real raise_point   [0:RAISE_POINTS-1];
+  real raise_landing  [0:RAISE_POINTS-1][0:15];
 
-  // raise offset at which raise_middle() meets the high flag, linear through both points
-  function automatic real raise_centre(input int code);
+  // raise offset at which the code's landing meets the high flag, piecewise
+  // linear through the points and beyond the outer ones
+  function automatic real raise_edge(input int code);
+    int  segment;
     real low, high;
-    low  = raise_middle(0, code);
-    high = raise_middle(1, code);
-    return (flag_high12_v - low) * RAISE_POINT_V / (high - low);
+    segment = RAISE_POINTS - 2;
+    for (int point = 0; point < RAISE_POINTS - 1; point++)
+      if (raise_landing[point + 1][code] >= flag_high12_v) begin
+        segment = point;
+        break;
+      end
+    low  = raise_landing[segment][code];
+    high = raise_landing[segment + 1][code];
+    return raise_point[segment] + (flag_high12_v - low) * (raise_point[segment + 1] - raise_point[segment]) /
+           (high - low);
   endfunction
 
-  // Flag_high offset that puts the flag between the kept raise trial and its
-  // verification, for a verification just beyond the flag that kept its code.
-  task automatic verification_high_offset(output real offset, output real trial_v, output real verify_v);
-    trial_v  = 0.0;
-    verify_v = 0.0;
-    for (int raise = 0; raise < raise_search.raises - 1; raise++)
-      if (raise_search.raise_tried[raise] === raise_search.found_raise)
-        trial_v = raise_search.raise_landing[raise];
-    if (raise_search.raises > 0)
-      verify_v = raise_search.raise_landing[raise_search.raises - 1];
-    offset = (0.5 * (trial_v + verify_v) / flag_high12_v - 1.0) *
-             (raise_search.dut.VREF_V + raise_search.dut.FLAG_HIGH_OFFSET_V);
-  endtask
+  // Code is the true code between the edges of code + 1 and code; code 15
+  // half its neighbour's width below its own edge.
+  function automatic real raise_centre(input int code);
+    if (code == 15)
+      return raise_edge(15) - 0.5 * (raise_edge(14) - raise_edge(15));
+    return 0.5 * (raise_edge(code) + raise_edge(code + 1));
+  endfunction
+
+  // flag_high offset that puts the flag midway between a kept raise trial
+  // and its verification
+  function automatic real verification_high_offset(input int index);
+    return (0.5 * (try_trial[index] + try_verify[index]) / flag_high12_v - 1.0) *
+           (lane_level.dut.VREF_V + lane_level.dut.FLAG_HIGH_OFFSET_V);
+  endfunction
 
   // ==========================================================================
   // Offsets
@@ -173,7 +220,7 @@ module offset_calibration;
   int  file;
   int  missing;
   real step;
-  real trial_v, verify_v, verify_offset;
+  int  verify_index;
 
   initial begin
     offset[0] = -0.04;
@@ -215,28 +262,36 @@ module offset_calibration;
       missing++;
     end
 
-    // raise landing table, every raise landed and rising with its code
+    // raise landing table, every raise landed, rising with its code in the
+    // linear range and with the offset everywhere
+    raise_point[0] = -0.04;
+    raise_point[1] = -0.02;
+    raise_point[2] = 0.0;
+    raise_point[3] = RAISE_POINT_V;
     for (int code = 0; code < 16; code++) begin
-      $display("calibration raise %4b  landing %.4f V at +0 mV, %.4f V at %+.0f mV", 4'(code),
-               raise_zero.rref_landing[code], raise_plus.rref_landing[code], 1e3 * RAISE_POINT_V);
-      if (!raise_zero.rref_landed[code] || !raise_plus.rref_landed[code])
+      raise_landing[0][code] = raise_far.rref_landing[code];
+      raise_landing[1][code] = raise_minus.rref_landing[code];
+      raise_landing[2][code] = raise_zero.rref_landing[code];
+      raise_landing[3][code] = raise_plus.rref_landing[code];
+      $display("calibration raise %4b  landing %.4f, %.4f, %.4f and %.4f V at -40, -20, +0 and %+.0f mV", 4'(code),
+               raise_landing[0][code], raise_landing[1][code], raise_landing[2][code], raise_landing[3][code],
+               1e3 * RAISE_POINT_V);
+      if (!raise_far.rref_landed[code] || !raise_minus.rref_landed[code] || !raise_zero.rref_landed[code] ||
+          !raise_plus.rref_landed[code])
         missing++;
+      for (int point = 0; point < RAISE_POINTS - 1; point++)
+        if (raise_landing[point + 1][code] <= raise_landing[point][code]) begin
+          $display("calibration failed: raise code %0d does not land higher with a higher offset", code);
+          missing++;
+        end
       if (code > 0 && (raise_zero.rref_landing[code] <= raise_zero.rref_landing[code - 1] ||
                        raise_plus.rref_landing[code] <= raise_plus.rref_landing[code - 1])) begin
         $display("calibration failed: raise landing falls from code %0d to %0d", code - 1, code);
         missing++;
       end
-      if (raise_plus.rref_landing[code] <= raise_zero.rref_landing[code]) begin
-        $display("calibration failed: raise code %0d does not land higher with a higher offset", code);
-        missing++;
-      end
     end
     if (flag_high12_v < 1.01 || flag_high12_v > 1.39) begin
       $display("calibration failed: flag_high does not change between 1.0 and 1.4 V at the 1.2 V level");
-      missing++;
-    end
-    if (!raise_search.ended || raise_search.raises < 5) begin
-      $display("calibration failed: the plain search fired %0d raises", raise_search.raises);
       missing++;
     end
 
@@ -267,13 +322,33 @@ module offset_calibration;
     $fdisplay(file, "  endcase");
     $fdisplay(file, "endfunction");
 
-    verification_high_offset(verify_offset, trial_v, verify_v);
-    $display("calibration raise %4b kept at %.5f V, verified at %.5f V, flag_high offset %+.4f mV",
-             raise_search.found_raise, trial_v, verify_v, 1e3 * verify_offset);
-    $fdisplay(file, "localparam logic [3:0] VERIFY_RAISE_CODE = 4'b%4b;", raise_search.found_raise);
-    $fdisplay(file, "localparam real VERIFY_TRIAL_V = %.6f;", trial_v);
-    $fdisplay(file, "localparam real VERIFY_LANDING_V = %.6f;", verify_v);
-    $fdisplay(file, "localparam real VERIFY_HIGH_OFFSET_V = %.7f;", verify_offset);
+    // verification case: the first search whose verification lands above its kept trial
+    verify_index = -1;
+    for (int index = 0; index < VERIFY_TRIES; index++) begin
+      $display("calibration raise offset %+.1f mV: %s, trial at %.5f V, verification at %.5f V",
+               1e3 * verify_try_offset(index), try_text[index], try_trial[index], try_verify[index]);
+      if (verify_index < 0 && try_ended[index] && try_trial[index] > 0.0 && try_verify[index] > try_trial[index])
+        verify_index = index;
+    end
+    if (verify_index < 0) begin
+      $display("calibration: no raise offset tried gave a verification above its kept trial");
+      $fdisplay(file, "localparam bit VERIFY_FOUND = 1'b0;");
+      $fdisplay(file, "localparam real VERIFY_RAISE_OFFSET_V = 0.0;");
+      $fdisplay(file, "localparam logic [3:0] VERIFY_RAISE_CODE = 4'b0000;");
+      $fdisplay(file, "localparam real VERIFY_TRIAL_V = 0.0;");
+      $fdisplay(file, "localparam real VERIFY_LANDING_V = 0.0;");
+      $fdisplay(file, "localparam real VERIFY_HIGH_OFFSET_V = 0.0;");
+    end else begin
+      $display("calibration raise %4b kept at %.5f V, verified at %.5f V, raise offset %+.1f mV, flag_high offset %+.4f mV",
+               try_code[verify_index], try_trial[verify_index], try_verify[verify_index],
+               1e3 * verify_try_offset(verify_index), 1e3 * verification_high_offset(verify_index));
+      $fdisplay(file, "localparam bit VERIFY_FOUND = 1'b1;");
+      $fdisplay(file, "localparam real VERIFY_RAISE_OFFSET_V = %.6f;", verify_try_offset(verify_index));
+      $fdisplay(file, "localparam logic [3:0] VERIFY_RAISE_CODE = 4'b%4b;", try_code[verify_index]);
+      $fdisplay(file, "localparam real VERIFY_TRIAL_V = %.6f;", try_trial[verify_index]);
+      $fdisplay(file, "localparam real VERIFY_LANDING_V = %.6f;", try_verify[verify_index]);
+      $fdisplay(file, "localparam real VERIFY_HIGH_OFFSET_V = %.7f;", verification_high_offset(verify_index));
+    end
     $fclose(file);
     $finish;
   end

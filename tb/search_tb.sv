@@ -634,10 +634,10 @@ module search_tb;
   // Verification just beyond the flag that kept its code
   // ==========================================================================
 
-  // The calibration puts flag_high between the landing of the raise trial the
-  // search keeps and that of its verification, which lands VERIFY_LANDING_V -
-  // VERIFY_TRIAL_V higher. The verification must not fail on it.
-  search_lane #(.OFFSET_HIGH_V(VERIFY_HIGH_OFFSET_V)) verify_kept ();
+  // The calibration finds a raise comparator offset at which the verification
+  // lands above the raise trial that the search keeps, and puts flag_high
+  // between the two landings. The verification must not fail on it.
+  search_lane #(.OFFSET_RAISE_V(VERIFY_RAISE_OFFSET_V), .OFFSET_HIGH_V(VERIFY_HIGH_OFFSET_V)) verify_kept ();
 
   initial begin : verify_kept_case
     string problem;
@@ -649,7 +649,9 @@ module search_tb;
       if (verify_kept.raise_tried[raise] === verify_kept.found_raise)
         kept_trial = raise;
     problem = "";
-    if (!verify_kept.ended || verify_kept.raises != 5)
+    if (!VERIFY_FOUND)
+      problem = "no raise offset of the calibration gave a verification above its kept trial";
+    else if (!verify_kept.ended || verify_kept.raises != 5)
       problem = verify_kept.outcome();
     else if (verify_kept.found_raise !== VERIFY_RAISE_CODE)
       problem = $sformatf("RaiseCode %4b where the calibration kept %4b", verify_kept.found_raise, VERIFY_RAISE_CODE);
