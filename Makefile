@@ -2,14 +2,14 @@
 # Makefile  build, typical-corner benches and tests of ducdrop
 # ============================================================================
 
-BENCHES := system uphop accuracy loop startup iq psrr select_pulses crosstemp crosssupply flag_offset ota_offset load_step \
+BENCHES := system uphop accuracy loop startup iq psrr crosstemp flag_offset ota_offset load_step flags \
             raiser raise_comp ov_stop raise_string
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 DRAWN   := dropper drop_driver thr_string thr_comp
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all check test layout pictures curves flow model-mc raise_safety $(BENCHES)
+.PHONY: all check test layout pictures curves flow model-mc nodeset raise_safety $(BENCHES)
 
 all: rtl layout
 
@@ -40,6 +40,14 @@ flow:
 # Two cores at most, because a bench with mismatch rows starts all its samples at once.
 $(BENCHES): all
 	signoff sim signoff/ducdrop.toml $@ --corner typical -j 2
+
+# first guess of the macro's operating point at the three corners, for the benches' decks
+OP_POINT := build/signoff/ducdrop.sim.op_point/spec/op_point
+nodeset: all
+	signoff sim signoff/ducdrop.toml op_point --samples 0 -j 3
+	python3 benches/nodeset.py $(OP_POINT)/typical/op_nodes.txt $(OP_POINT)/slow_cold/op_nodes.txt \
+	  $(OP_POINT)/fast_hot/op_nodes.txt > build/nodeset.spice
+	mv build/nodeset.spice benches/nodeset.spice
 
 # the model's search over 1000 offset draws, recorded in results/; not part of CI
 model-mc:

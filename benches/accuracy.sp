@@ -8,6 +8,7 @@ ducdrop accuracy bench: output trim, then both levels at 0.1 and 2 mA
 
 .param iload=1m acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0 arm=1 fr3=1 fr2=0 fr1=0 fr0=0
 .include benches/stimulus.spice
+.include benches/nodeset.spice
 
 * The 0.9 V level is reached as the part reaches it, by a hop at 1 us in the transient
 * below, and its load ramps to 2 mA from 8 to 9 us. Operating points and DC sweeps see

@@ -1,6 +1,11 @@
 # ============================================================================
-# crosstemp.py  code searched at 27 C, applied at -20 C and 85 C
+# crosstemp.py  codes of a production trim at 27 C, applied at other conditions
 # ============================================================================
+
+# The crosstemp bench trims and searches at 27 C, VDD 1.2 V and VIN 1.8 V, then hops with
+# the word and codes held at -20 C and 85 C and at each end of VIN and VDD. It runs at
+# typical only. The up-hop bench makes the same trim at 27 C with each corner's process
+# and hops at the corner's own conditions.
 
 import os
 import re
@@ -13,6 +18,10 @@ from measure import (MeasureError, check_run, highest, lowest, mean, read_table,
 
 SEARCH_TEMP = 27
 HOP_TEMPS = {"cold": -20, "hot": 85}
+TYPICAL = {"vdd": 1.2, "vin": 1.8}
+SUPPLY_ENDS = {"vin162": {"vin": 1.62}, "vin198": {"vin": 1.98}, "vdd108": {"vdd": 1.08}, "vdd132": {"vdd": 1.32}}
+SUPPLY_WORST = {"uphop_settle": ("ns", max), "uphop_peak": ("v", max), "downhop": ("ns", max),
+                "undershoot": ("mv", max)}
 HOP_AT = 3e-6
 RISE_AT = 6e-6
 LANDING = 20e-9
@@ -25,11 +34,19 @@ CODE_BITS = (3, 2, 1, 0)
 # Decks
 # ----------------------------------------------------------------------------
 
+NOMINAL_WORD = 16
+WORD_BITS = (4, 3, 2, 1, 0)
+
 PINS = """\
-.param iload=100u acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 arm=1 {fuse}
+.param iload={iload} acvin=0 {trim} arm=1 {fuse}
 .include {root}/benches/stimulus.spice
-.model search_cosim d_cosim simulation="{root}/build/rtl/search_cosim.so"
+{guess}.model search_cosim d_cosim simulation="{root}/build/rtl/search_cosim.so"
 """
+
+# The first guess of the operating point holds the solution of each corner, chosen by VDD. A
+# deck at a supply end would get another corner's solution, from which every fallback of
+# ngspice failed at VDD 1.08 V, so those decks start from 0 V.
+GUESS = ".include {root}/benches/nodeset.spice\n"
 
 SEARCH = """\
 * select high, search from 1.2 us
@@ -39,7 +56,7 @@ vstart start_s 0 pwl(0 0 1.2u 0 1.2001u {{vdd}})
 rstart start_s searchstart 1k
 
 .control
-set wr_singlescale
+{tester}set wr_singlescale
 set wr_vecnames
 save v(vdd) v(done) v(dropcode3) v(dropcode2) v(dropcode1) v(dropcode0)
 + v(raisecode3) v(raisecode2) v(raisecode1) v(raisecode0)
@@ -48,6 +65,33 @@ wrdata search.dat v(vdd) v(done) v(dropcode3) v(dropcode2) v(dropcode1) v(dropco
 + v(raisecode3) v(raisecode2) v(raisecode1) v(raisecode0)
 .endc
 .end
+"""
+
+# The production tester reads VDDINT at the nominal word, 1 mA and the 1.2 V level, and sets the
+# word before the search, as the system bench does.
+TESTER = """\
+op
+let reading = v(vddint)
+let steps = floor((1 - reading/1.2)/0.00224 + 0.5)
+let code = 16 + steps
+if code > 31
+  let code = 31
+end
+if code < 0
+  let code = 0
+end
+set code = $&code
+echo "reading_v = $&reading"
+echo "word = $code"
+let rest = $code
+foreach bit 4 3 2 1 0
+  let weight = 2^$bit
+  let value = floor(rest/weight)
+  let rest = rest - value*weight
+  alterparam tr$bit = $&value
+end
+alterparam iload = 100u
+reset
 """
 
 HOP = """\
@@ -67,12 +111,38 @@ wrdata {name}.dat v(vddint)
 """
 
 
+def set_line(header, pattern, line, what):
+    """The corner header with its one line that matches pattern replaced by line."""
+    header, count = re.subn(pattern, line, header)
+    if count != 1:
+        raise MeasureError(f"the corner header has {count} {what}, not one")
+    return header
+
+
+def at_supplies(header, supplies):
+    """The corner header with its vdd and vin parameters set, each of which it must hold once."""
+    for name, value in supplies.items():
+        header = set_line(header, rf"(?im)^\.param\s+{name}\s*=\s*\S+\s*$", f".param {name}={value}",
+                          f"{name} parameters")
+    return header
+
+
+def production_header(header):
+    """The corner's process and passives at the tester's temperature and supplies."""
+    return at_supplies(at_temperature(header, SEARCH_TEMP), TYPICAL)
+
+
+def supply_worst(results):
+    """The worst of each hop figure over the supply ends, as supply_NAME_UNIT."""
+    worst = {}
+    for kind, (unit, pick) in SUPPLY_WORST.items():
+        worst[f"supply_{kind}_{unit}"] = pick(results[name][f"{kind}_{name}_{unit}"] for name in SUPPLY_ENDS)
+    return worst
+
+
 def at_temperature(header, temp):
     """The corner header with its .temp line set to temp."""
-    lines, count = re.subn(r"(?im)^\.temp\s+\S+\s*$", f".temp {temp}", header)
-    if count != 1:
-        raise MeasureError(f"the corner header has {count} .temp lines, not one")
-    return lines
+    return set_line(header, r"(?im)^\.temp\s+\S+\s*$", f".temp {temp}", ".temp lines")
 
 
 def fuse_params(code, raise_code):
@@ -83,9 +153,24 @@ def fuse_params(code, raise_code):
                     + [f"fr{bit}={(raise_code >> bit) & 1}" for bit in CODE_BITS])
 
 
-def deck(title, header, netlist, root, fuse, body):
-    return (f"ducdrop crosstemp {title}\n{header}\n.include {netlist}\n.include {root}/netlist/ducdrop.spice\n"
-            + PINS.format(root=root, fuse=fuse) + body)
+def trim_params(trim):
+    if not 0 <= trim <= 31:
+        raise MeasureError(f"trim word {trim} is not a 5-bit word")
+    return " ".join(f"tr{bit}={(trim >> bit) & 1}" for bit in WORD_BITS)
+
+
+def deck(title, header, netlist, root, fuse, body, trim=NOMINAL_WORD, iload="100u", guess=True):
+    return (f"ducdrop {title}\n{header}\n.include {netlist}\n.include {root}/netlist/ducdrop.spice\n"
+            + PINS.format(root=root, fuse=fuse, trim=trim_params(trim), iload=iload,
+                          guess=GUESS.format(root=root) if guess else "") + body)
+
+
+def tester_word(log):
+    """Trim word that the search deck's tester reading chose, from its log."""
+    found = re.findall(r"^word = (\d+)\s*$", log, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"the search log holds {len(found)} trim words, not one")
+    return int(found[0])
 
 
 # ----------------------------------------------------------------------------
@@ -131,41 +216,86 @@ def hop_figures(data, name):
 
 
 def simulate(folder, name, text):
-    path = os.path.join(folder, f"{name}.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    check_run(folder, name, subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True))
+    return simulate_all(folder, {name: text})[name]
 
 
-def search_and_hop(folder, root, netlist, search, hops):
+def simulate_all(folder, decks):
+    """Each deck in an ngspice run of its own, all at once; their logs, checked once all have ended."""
+    runs = {}
+    for name, text in decks.items():
+        path = os.path.join(folder, f"{name}.sp")
+        with open(path, "w") as handle:
+            handle.write(text)
+        runs[name] = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=subprocess.PIPE,
+                                      stderr=subprocess.PIPE, text=True)
+    ended = {}
+    for name, process in runs.items():
+        out, err = process.communicate()
+        ended[name] = subprocess.CompletedProcess(process.args, process.returncode, out, err)
+    logs, failures = {}, []
+    for name, done in ended.items():
+        try:
+            logs[name] = check_run(folder, name, done)
+        except MeasureError as error:
+            failures.append(error)
+    if failures:
+        raise failures[0]
+    return logs
+
+
+def search_and_hop(folder, root, netlist, search, hops, tester=False, held=None):
     """A search deck, then one hop deck a condition at the codes it kept, each printing its figures.
 
-    search is (title, header); hops maps a condition's name to (title, header). Returns each
-    condition's hop figures."""
+    search is (title, header); hops maps a condition's name to (title, header). With tester set,
+    the search deck first sets the trim word from a tester reading and every hop deck holds that
+    word; otherwise the word stays nominal. held maps a name to (title, header, body) of further
+    decks that run beside the hops with the same word and codes and write NAME.dat, which the
+    caller reads. Returns each condition's hop figures."""
     title, header = search
-    simulate(folder, "search", deck(title, header, netlist, root, fuse_params(8, 8), SEARCH))
+    if tester:
+        log = simulate(folder, "search", deck(title, header, netlist, root, fuse_params(8, 8),
+                                              SEARCH.format(tester=TESTER), iload="1m"))
+        trim = tester_word(log)
+        print(f"word = {trim}")
+    else:
+        simulate(folder, "search", deck(title, header, netlist, root, fuse_params(8, 8), SEARCH.format(tester="")))
+        trim = NOMINAL_WORD
     code, raise_code = searched_codes(read_table(os.path.join(folder, "search.dat"), SEARCH_COLUMNS))
     print(f"code = {code}")
     print(f"raise_code = {raise_code}")
 
+    # The hops are independent of each other, so they run at once.
+    fuse = fuse_params(code, raise_code)
+    decks = {name: deck(title, header, netlist, root, fuse, HOP.format(name=name), trim, guess=name not in SUPPLY_ENDS)
+             for name, (title, header) in hops.items()}
+    decks |= {name: deck(title, header, netlist, root, fuse, body, trim) for name, (title, header, body) in
+              (held or {}).items()}
+    simulate_all(folder, decks)
     results = {}
-    for name, (title, header) in hops.items():
-        simulate(folder, name, deck(title, header, netlist, root, fuse_params(code, raise_code), HOP.format(name=name)))
+    for name in hops:
         results[name] = hop_figures(read_table(os.path.join(folder, f"{name}.dat"), ["v(vddint)"]), name)
         for figure, value in results[name].items():
             print(f"{figure} = {value:.5g}")
     return results
 
 
+def bench_environment():
+    """Run folder, project root, corner header and netlist that signoff hands a command bench."""
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    return os.environ["SIGNOFF_DIR"], os.getcwd(), header, os.environ["SIGNOFF_NETLIST"]
+
+
 def main():
     try:
-        folder, root = os.environ["SIGNOFF_DIR"], os.getcwd()
-        with open(os.environ["SIGNOFF_HEADER"]) as handle:
-            header = handle.read()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-
-        search_and_hop(folder, root, netlist, ("search", at_temperature(header, SEARCH_TEMP)),
-                       {name: (f"hop at {temp} C", at_temperature(header, temp)) for name, temp in HOP_TEMPS.items()})
+        folder, root, header, netlist = bench_environment()
+        hops = {name: (f"hop at {temp} C", at_temperature(header, temp)) for name, temp in HOP_TEMPS.items()}
+        hops |= {name: (f"hop at {name}", at_supplies(header, {**TYPICAL, **supplies}))
+                 for name, supplies in SUPPLY_ENDS.items()}
+        results = search_and_hop(folder, root, netlist, ("trim and search at 27 C and typical supplies",
+                                                         production_header(header)), hops, tester=True)
+        for figure, value in supply_worst(results).items():
+            print(f"{figure} = {value:.5g}")
     except (MeasureError, KeyError, OSError) as error:
         print(f"crosstemp: {error}", file=sys.stderr)
         return 1

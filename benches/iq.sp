@@ -8,6 +8,7 @@ ducdrop quiescent bench: 1.2 V level armed, then 0.9 V level after a hop, 0.1 mA
 
 .param iload=100u acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0 arm=0 fr3=1 fr2=0 fr1=0 fr0=0
 .include benches/stimulus.spice
+.include benches/nodeset.spice
 
 * one down-hop at 2 us, then the 0.9 V level
 vsel   sel_s 0 pwl(0 {vdd} 2u {vdd} 2.0001u 0)

@@ -10,6 +10,7 @@ ducdrop load-step bench: 0.1 to 2 mA and back at the 0.9 V level
 * depends on the loop, not on either trim.
 .param iload=100u acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0 arm=1 fr3=1 fr2=0 fr1=0 fr0=0
 .include benches/stimulus.spice
+.include benches/nodeset.spice
 
 * down-hop at 3 us
 vsel   sel_s 0 pwl(0 {vdd} 3u {vdd} 3.0001u 0)

@@ -66,7 +66,7 @@ cflaghi flag_high vss  5f
 
 * dropper held off
 rdrive  drive     vss  1k
-xdriver vdd vss drive dgate drop_driver
+xdriver vddint vss drive dgate drop_driver
 xdrop   vddint dgate vss dropper
 
 * raise string armed at the fused code 1000, raise comparator and over-voltage stop off,

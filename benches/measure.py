@@ -73,10 +73,15 @@ def post(argv, script, default_file, columns, figures):
     except MeasureError as error:
         print(f"{script}: {error}", file=sys.stderr)
         return 1
+    print_figures(result)
+    return 0
+
+
+def print_figures(result):
+    """Each figure as name = value, a list as one line an element."""
     for name, value in result.items():
         for item in value if isinstance(value, list) else [value]:
             print(f"{name} = {item:.6g}" if isinstance(item, float) else f"{name} = {item}")
-    return 0
 
 
 # ----------------------------------------------------------------------------
@@ -165,17 +170,7 @@ def word(bits):
 SEARCH_CLOCKS, CLOCK_PERIOD = 23, 1e-6
 
 
-def search_end(data, half):
-    """End of both searches, SEARCH_CLOCKS after its one SearchStart edge, and 1 if Done rose
-    within it. Benches that time hops after the search use the code it kept whether or not Done
-    rose; SelectHigh must stay put meanwhile."""
-    time = data["time"]
-    starts = crossings(time, data["v(searchstart)"], half, +1)
-    if len(starts) != 1:
-        raise MeasureError(f"expected one SearchStart edge, found {len(starts)}")
-    start, end = starts[0], starts[0] + SEARCH_CLOCKS * CLOCK_PERIOD
-    edges = crossings(time, data["v(selecthigh)"], half, -1) + crossings(time, data["v(selecthigh)"], half, +1)
-    if any(start < t <= end for t in edges):
-        raise MeasureError("SelectHigh moved during the search")
-    done = any(start < t <= end for t in crossings(time, data["v(done)"], half, +1))
-    return end, int(done)
+def held_codes(data, half):
+    """Check that a run holds its fused codes: SearchStart never rises, so no search moves them."""
+    if crossings(data["time"], data["v(searchstart)"], half, +1):
+        raise MeasureError("SearchStart rose in a run that holds the fused codes")

@@ -58,7 +58,7 @@ xrdriver vin vdd 0 vdd rdrive good nbias rgate raise_driver
 xraiser vin vddint rgate raiser
 
 rdrive  drive    0  1k
-xdriver vdd 0 drive dgate drop_driver
+xdriver vddint 0 drive dgate drop_driver
 xdrop   vddint dgate 0 dropper
 
 xcl     vddint   0  cap_cmim w=365.1u l=365.1u

@@ -51,13 +51,3 @@ cdone done 0 5f
 xdut vin vdd 0 vddint_pin vref clk resetn selecthigh arm trim4 trim3 trim2 trim1 trim0
 + searchstart fuse3 fuse2 fuse1 fuse0 fuser3 fuser2 fuser1 fuser0
 + dropcode3 dropcode2 dropcode1 dropcode0 raisecode3 raisecode2 raisecode1 raisecode0 done ducdrop
-
-* raise driver's reference, first guess
-* With Newton's method from 0 V, the system bench's operating point failed at slow_cold and in
-* one mismatch sample, every fallback included, with the nodes left at NaN. The typical
-* solution of the reference loop is given as a first guess only, and ngspice releases it
-* before the final iterations.
-.nodeset v(xdut.xcore.xrdriver.pmir)=0.76347 v(xdut.xcore.xrdriver.refs)=0.00404
-+        v(xdut.xcore.xrdriver.vbn)=0.50469  v(xdut.xcore.xrdriver.vbs)=0.31259
-+        v(xdut.xcore.xrdriver.vtd)=0.31922  v(xdut.xcore.xrdriver.vtg)=0.34816
-+        v(xdut.xcore.xrdriver.vtp)=0.64527

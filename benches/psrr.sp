@@ -8,6 +8,8 @@ ducdrop supply rejection bench: VIN ripple at 1 MHz, 2 mA
 
 .param iload=2m acvin=1 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0 arm=1 fr3=1 fr2=0 fr1=0 fr0=0
 .include benches/stimulus.spice
+* No first guess from benches/nodeset.spice: this operating point is at 2 mA, and from the
+* 0.1 mA guess every fallback of ngspice failed at slow_cold.
 
 vsel   sel_s 0 {vdd}
 rsel   sel_s selecthigh 1k

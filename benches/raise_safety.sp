@@ -9,6 +9,7 @@ ducdrop raise safety bench: Arm falls midway through a raise
 * Arm is forced below through 10 Ohm, against the 1 kOhm of the Arm source in pins.spice.
 .param iload=100u acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0 arm=1 fr3=1 fr2=0 fr1=0 fr0=0
 .include benches/stimulus.spice
+.include benches/nodeset.spice
 
 * Three raises at the fused codes, each cut by Arm falling 4, 5 and 6 ns after the
 * SelectHigh rise: the filter passes the rise after about 3.5 ns and the raise then

@@ -34,6 +34,9 @@ rstart 0 searchstart 1k
 .param tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0 arm=1 fr3=1 fr2=0 fr1=0 fr0=0
 .include benches/pins.spice
 
+* raise driver's reference, first guess
+.include benches/reference_guess.spice
+
 .control
 set wr_singlescale
 set wr_vecnames

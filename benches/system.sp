@@ -8,6 +8,7 @@ ducdrop system bench: reset-code hop, both searches, up-hops at 0.1, 1 and 2 mA
 
 .param iload=1m acvin=0 tr4=1 tr3=0 tr2=0 tr1=0 tr0=0 fu3=1 fu2=0 fu1=0 fu0=0 arm=1 fr3=1 fr2=0 fr1=0 fr0=0
 .include benches/stimulus.spice
+.include benches/nodeset.spice
 
 * select and start
 * The reset-code hop falls at 2 us and the searches start at 3.2 us. The raise

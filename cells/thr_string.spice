@@ -12,8 +12,8 @@ xrtop   vddint  out    vss  rppd      w=0.5u  l=11.68u   $ 6 kOhm, sets 80 uA wh
 xctop   vddint  out         cap_cmim  w=25.8u l=25.8u    $ 1 pF, ten times the comparator gate
 
 * base leg
-xrbase  out     foot   vss  rppd      w=0.5u  l=22.16u   $ threshold V0 at code 0000
-xcbase  out     foot        cap_cmim  w=15.7u l=15.7u    $ RC of the top less the out node's own load, set on the extracted layout
+xrbase  out     foot   vss  rppd      w=0.5u  l=25.5u    $ threshold V0 at code 0000, 0.87 V
+xcbase  out     foot        cap_cmim  w=14.05u l=14.05u  $ RC of the top less the out node's own load, set on the extracted layout
 
 * code3 leg, 1 unit
 xr3_0  out     leg3    vss  rppd      w=0.5u  l=109.5u   $ 56.25 kOhm unit, 8 mV a unit

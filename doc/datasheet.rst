@@ -9,7 +9,9 @@ ducdrop is a hard macro for IHP SG13G2 that supplies a DSP domain, VDDINT, at 1.
 regulator holds each level. Its pass device can only source current, so a quick dropper, a large sg13_lv NMOS
 driven by a tapered inverter pair, pulls VDDINT from 1.2 V to 0.9 V in a few nanoseconds. A continuous-time
 comparator turns the dropper off at a threshold above 0.9 V, early enough that the delay through comparator and
-driver lands VDDINT between 0.870 V and 0.915 V. The threshold is one of 16 codes of a compensated rppd string,
+driver lands VDDINT between 0.870 V and 0.915 V. The driver runs from VDDINT, so the dropper's current at the
+threshold does not follow VDD, and the comparator trips where its own mirror balances, so its offset follows
+neither VDD nor temperature. A code therefore lands at nearly the same level at every supply and temperature. The threshold is one of 16 codes of a compensated rppd string,
 and the technique is the quick dropper of "VDD-Hopping Accelerators for On-Chip Power Supply Circuit to Achieve
 Nanosecond-Order Transient Time" (Onizuka et al., Section III).
 
@@ -24,10 +26,13 @@ highest raise code whose up-hop does not trip a flag 10 mV above 1.2 V. The sear
 sg13g2_stdcell; every other block is hand-written transistor-level SPICE.
 
 Arm selects the mode. With Arm high both hop comparators are armed at the level they serve, and each SelectHigh
-edge is a hop of a few nanoseconds. With Arm low both are off, the raise string is unbiased, and the regulator
-alone moves VDDINT between the levels in a few hundred nanoseconds at the lowest supply current.
+edge is a hop of a few nanoseconds. With Arm low both are off and the raise string is unbiased, at the lowest
+supply current. The regulator alone then makes an up-hop in a few hundred nanoseconds. A down-hop at light load
+falls only as fast as the load discharges VDDINT, takes several times longer, and undershoots 0.9 V by far more
+than the 30 mV allowed to the dropper.
 
-The blocks are shown below. The regulator runs from VIN, the hop path and the logic from VDD.
+The blocks are shown below. The regulator runs from VIN, the hop path and the logic from VDD, and the dropper's
+driver from VDDINT.
 
 ::
 
@@ -168,20 +173,20 @@ VREF at 0.6 V through 2 kOhm.
 4. Electrical characteristics
 =============================
 
-The tables of sections 4.1 and 4.2 are from the macro before the raiser and the select filter were added; no
-whole sign-off of the macro with the raiser has finished yet. The raise path's figures are in section 4.3,
-from the runs recorded in results/raiser_runs.md. The tables below come from one run of ``signoff run
-signoff/ducdrop.toml``, recorded in full, with its date and commit, in results/signoff_model_logic.md. In that run the four drawn blocks of the hop core (thr_string,
-thr_comp, drop_driver, dropper) were simulated from their extracted netlists (capacitance only) and every other
-block from its schematic; the Source column marks such figures *extracted core*. Figures marked *model* come
-from the real-number model. Each limit is the specification's, or the project's own where the row says *own*.
-A *stretch* row gates nothing.
+The tables below come from the clean-clone CI run of commit ddcf51c on 2026-12-26, recorded in full in
+results/signoff_split_uphop.md. In that run the four drawn blocks of the hop core (thr_string, thr_comp,
+drop_driver, dropper) were simulated from their extracted netlists (capacitance only) and every other block from
+its schematic; the Source column marks such figures *extracted core*. Figures marked *model* come from the
+real-number model. Each limit is the specification's, or the project's own where the row says *own*. A
+*stretch* row gates nothing.
 
 4.1 Down-hop and dropper trim
 -----------------------------
 
-The down-hop is timed from the fall of the level to the moment VDDINT stays within 15 mV of 0.9 V, at 0.1 mA
-and with the code that the search found at that corner.
+The down-hop is timed from the fall of SelectHigh to the moment VDDINT stays within 15 mV of 0.9 V, at 0.1 mA
+and with the codes that the search found at that corner (system bench). The rows of the select pulses and of
+the up-hop bench hold instead the word and codes of a production trim at 27 C, VDD 1.2 V and VIN 1.8 V with the
+corner's process, as a fused part does.
 
 .. list-table::
    :header-rows: 1
@@ -195,75 +200,70 @@ and with the code that the search found at that corner.
      - Source
    * - Down-hop, 1.2 V to within 15 mV of 0.9 V, 0.1 mA
      - at most 20 ns
-     - 3.10 ns
-     - 5.73 ns
-     - 1.99 ns
+     - 9.40 ns
+     - 13.04 ns
+     - 7.20 ns
      - extracted core
    * - Down-hop at typical (stretch)
      - at most 8 ns
-     - 3.10 ns
+     - missed: 9.40 ns
      -
      -
      - extracted core
    * - Down-hop, 10 mismatch samples, trim and search redone on each
      - at most 20 ns
-     - 3.08 to 10.16 ns
+     - 9.32 to 16.91 ns; failing: a part that keeps a code landing below 0.885 V misses 20 ns (about 1 part
+       in 40, design review H11)
      -
      -
      - extracted core
    * - Undershoot below the settled 0.9 V after the search, 0.1 mA
      - at most 30 mV
-     - 3.2 mV
-     - 7.0 mV
-     - 1.6 mV
+     - 4.2 mV
+     - 0.5 mV
+     - 8.6 mV
      - extracted core
    * - The same, 10 mismatch samples
      - at most 30 mV
-     - 1.2 to 14.9 mV
+     - 0.4 to 13.9 mV
      -
      -
      - extracted core
    * - Undershoot at the untrimmed reset code 1000
      - printed
-     - 4.8 mV
-     - 6.7 mV
-     - 8.8 mV
+     - 2.4 mV
+     - 1.9 mV
+     - 7.8 mV
      - extracted core
    * - Undershoot with the 27 C code at -20 C and at 85 C, typical process (stretch)
      - at most 30 mV
-     - 8.6 / 4.3 mV
+     - 3.5 / 3.6 mV
      -
      -
      - extracted core
-   * - Code found by the search
+   * - SearchStart to Done, both searches
      -
-     - 0110
-     - 1000
-     - 0101
-     - extracted core
-   * - SearchStart to Done
-     - at most 14 clocks (own)
-     - 12.3 clocks
-     - 12.3 clocks
-     - 12.3 clocks
+     - 21.3 clocks
+     - 21.3 clocks
+     - 21.3 clocks
      - extracted core
    * - A fall until VDDINT stays in 0.885 to 0.915 V, pulses of 20 to 400 ns, 0.1 mA (own)
      - at most 20 ns
-     - 4.6 ns
-     - 8.3 ns
-     - 2.9 ns
+     - 9.43 ns
+     - 13.05 ns
+     - 7.22 ns
      - extracted core
    * - A fall at 2 mA after a settled 1.2 V until VDDINT stays in the band (own)
      - at most 20 ns
-     - 3.4 ns
-     - 6.1 ns
-     - 2.2 ns
+     - 9.44 ns
+     - 13.12 ns
+     - 7.22 ns
      - extracted core
    * - Lowest VDDINT under SelectHigh pulses of 2 to 400 ns (own)
      - at least 0.870 V
-     - 0.894 V
-     - 0.890 V
      - 0.895 V
+     - 0.890 V
+     - 0.891 V
      - extracted core
 
 The down-hops at the three corners are shown below. The curves are the verification hops of the system bench in
@@ -289,79 +289,67 @@ The regulator's figures are given below.
      - Source
    * - Up-hop, 0.9 V to 1.185 V, 2 mA
      - at most 300 ns
-     - 55.7 ns
-     - 74.6 ns
-     - 49.3 ns
-     - extracted core
-   * - Peak VDDINT after the up-hop, 2 mA
-     -
-     - 1.229 V
-     - 1.218 V
-     - 1.233 V
-     - extracted core
-   * - Peak VDDINT after the up-hop, 0.1 mA
-     -
-     - 1.256 V
-     - 1.252 V
-     - 1.255 V
+     - 9.95 ns
+     - 13.03 ns
+     - 8.02 ns
      - extracted core
    * - Up-hop at 0.1 mA until VDDINT stays within 1.5 % of 1.2 V (own, stretch)
      - at most 300 ns
-     - 809 ns
-     - 893 ns
-     - 717 ns
-     - extracted core, missed
+     - 9.85 ns
+     - 126.0 ns
+     - 7.93 ns
+     - extracted core
    * - VDDINT error after output trim, both levels, 0.1 and 2 mA
      - at most 1.5 %
-     - 0.09 %
-     - 0.19 %
-     - 0.05 %
+     - 0.08 %
+     - 0.20 %
+     - 0.02 %
      - extracted core
    * - The same, 10 mismatch samples
      - at most 1.5 %
-     - 0.04 to 0.21 %
+     - 0.04 to 0.33 %
      -
      -
      - extracted core
    * - Loop phase margin, both levels, 0.1, 1 and 2 mA
      - at least 50 deg
-     - 60.8 deg
+     - 60.5 deg
      - 57.8 deg
-     - 60.0 deg
+     - 59.8 deg
      - extracted core
    * - Loop crossover at 2 mA, 1.2 V and 0.9 V level
      -
-     - 4.4, 5.9 MHz
-     - 3.9, 5.3 MHz
-     - 4.8, 6.4 MHz
+     - 4.3, 5.8 MHz
+     - 3.8, 5.2 MHz
+     - 4.7, 6.2 MHz
      - extracted core
    * - Start-up settling after the last supply ramp, 2 mA
      - at most 10 us
      - 5.2 us
-     - 8.2 us
+     - 8.3 us
      - 3.3 us
      - extracted core
    * - Highest VDDINT over the three start-up sequences
      - at most 1.32 V
-     - 1.205 V
+     - 1.204 V
      - 1.201 V
-     - 1.213 V
+     - 1.209 V
      - extracted core
    * - VIN rejection at 1 MHz, 2 mA (stretch)
      - at least 30 dB
-     - 26.9 dB
-     - 15.9 dB
-     - 28.8 dB
+     - 25.6 dB
+     - 15.5 dB
+     - 27.4 dB
      - extracted core, missed
    * - ldo_ota error at VDDINT, 1.2 / 0.9 V level, 3 sigma of 10 samples (own)
      - within 4.5 mV
-     - 16.44 / 12.34 mV
+     - 27.38 / 20.55 mV
      -
      -
      - schematic, missed
    * - Flag StrongARM offset, low / high, 3 sigma of 10 samples (own)
      - within 3 mV
-     - 8.20 / 5.86 mV
+     - 8.49 / 10.50 mV
      -
      -
      - schematic, missed
@@ -381,9 +369,8 @@ with VIN up) are shown below, from the run above, drawn by doc/curves.py.
 4.3 Raise path
 --------------
 
-The figures of the raise path are given below, from the runs recorded in results/raiser_runs.md: the block
-benches at the three corners, and the system bench of the sign-off run in CI on commit e4ef51d, whose slow_cold
-run gave no figure (its operating point failed). Each limit is the project's own.
+The figures of the raise path and of the hops around it are given below, from the same run. Each limit is the
+project's own unless the row names the specification.
 
 .. list-table::
    :header-rows: 1
@@ -398,44 +385,51 @@ run gave no figure (its operating point failed). Each limit is the project's own
    * - Up-hop until VDDINT stays within 1.5 % of 1.2 V, worst of 0.1, 1 and 2 mA
      - at most 20 ns
      - 9.96 ns
-     - no figure
+     - 216.8 ns
      - 8.00 ns
-     - system bench
-   * - The same, mismatch samples 1 to 4 and 6
+     - system bench, missed at slow_cold
+   * - The same, 10 mismatch samples
      - at most 20 ns
-     - 9.7 to 61.3 ns
+     - 9.5 to 123.1 ns
      -
      -
      - system bench, missed
    * - Highest VDDINT after an up-hop
      - at most 1.218 V
      - 1.206 V
-     - no figure
+     - 1.203 V
      - 1.206 V
      - system bench
-   * - Down-hop, SelectHigh to within 15 mV of 0.9 V, 0.1 mA
+   * - Down-hop with the word and codes of a production trim at 27 C, VDD 1.2 V and VIN 1.8 V, at the
+       corner's own temperature and supplies
      - at most 20 ns
-     - 8.02 ns
-     - no figure
-     - 5.90 ns
-     - system bench
+     - 9.39 ns
+     - 13.05 ns
+     - 7.19 ns
+     - up-hop bench
    * - Codes found, dropper and raise
      -
-     - 0110, 1011
-     - no figure
-     - 0100, 1011
+     - 0111, 1011
+     - 0111, 0111
+     - 1000, 1011
      - system bench
+   * - Codes found by the production trim at 27 C
+     -
+     - 0111, 1011
+     - 0110, 1010
+     - 1000, 1011
+     - up-hop bench
    * - VDDINT off its level after 1 and 2 ns select pulses of either polarity
      - at most 1.5 %
+     - 0.13 %
+     - 0.31 %
      - 0.11 %
-     -
-     -
-     - select_pulses bench
+     - up-hop bench
    * - Highest VDDINT when Arm falls 4 to 6 ns into a raise
      - at most 1.32 V
      -
      -
-     - 1.262 V
+     - 1.263 V
      - raise_safety bench
    * - Raiser current at VDDINT 1.1 V
      - at least 15 mA
@@ -460,7 +454,7 @@ run gave no figure (its operating point failed). Each limit is the project's own
      - 0.40 ns
      - 0.48 ns
      - 0.45 ns
-     - raise_comp bench
+     - raise_comp bench; slow_cold and fast_hot from results/raiser_runs.md
    * - Over-voltage stop delay
      - at most 0.6 ns
      - 0.42 ns
@@ -506,7 +500,7 @@ simulation gives yet.
      - 4.6 ns
      - a pulse of either polarity shorter than this moves nothing
    * - Armed time after a filtered edge
-     - 105 ns
+     - 134 ns
      - an edge before it waits for its comparator to arm, then fires
    * - Filtered fall to dropper drive
      - 0.49 ns
@@ -586,8 +580,9 @@ StrongARMs' own offsets add to them (section 4.1).
      - 1.190 V
      - 1.210 V
 
-The search at typical is shown below: the hop at the reset code, the four trials and the verification hop,
-then the up-hop that follows. It is the system bench of the run in section 4, drawn by doc/curves.py.
+The search at typical is shown below: the hop at the reset code, the dropper phase's four trials and
+verification hop, the raise phase's, and then the hops at 1 and 2 mA. It is the system bench of the run in
+section 4, drawn by doc/curves.py.
 
 .. image:: curve_search.png
    :alt: VDDINT, DropCode, SearchStart and Done through a search at typical
@@ -601,8 +596,8 @@ mode. With Arm high the threshold comparator is biased at the 1.2 V level (about
 raise comparator at the 0.9 V level (267 uA at typical, raise_comp bench), the raise string draws 13 uA from
 VDDINT, the raiser's local reference about 41 uA, and the over-voltage stop runs only during a raise.
 
-The figures below are at 0.1 mA of load with the load's own current taken out, from the iq bench at typical
-(``signoff sim signoff/ducdrop.toml iq --corner typical`` on 2026-12-23, on the circuits of commit b212311).
+The figures below are at 0.1 mA of load with the load's own current taken out, from the iq bench at typical in
+the run of section 4.
 
 .. list-table::
    :header-rows: 1
@@ -610,14 +605,14 @@ The figures below are at 0.1 mA of load with the load's own current taken out, f
 
    * - Supply current, Arm low
      - typical
-   * - 0.9 V level: VIN, less the load
-     - 251.7 uA
+   * - 0.9 V level: VIN, with the load
+     - 247.7 uA
    * - 0.9 V level: VDD
      - 2.0 uA
    * - 0.9 V level, total less the load (limit 180 uA)
-     - 153.7 uA
+     - 149.7 uA
    * - 1.2 V level, total less the load
-     - 144.4 uA
+     - 139.2 uA
 
 The VIN figure includes the 0.1 mA load, which the total takes out. The current with Arm high was not taken from
 a transient in this cut; the armed-current row comes with the load-step catchers. At fast_hot the Arm-low total
@@ -640,29 +635,31 @@ no load-step limit.
      - slow_cold
      - fast_hot
    * - Dip below 0.9 V, 0.1 to 2 mA
-     - 390 mV
-     - 394 mV
-     - 379 mV
+     - 388 mV
+     - 391 mV
+     - 377 mV
    * - Time until VDDINT stays within 1.5 % of its new level
      - 2.52 us
      - 2.81 us
-     - 2.25 us
+     - 2.27 us
    * - Rise above 0.9 V, 2 to 0.1 mA
-     - 326 mV
-     - 323 mV
-     - 332 mV
+     - 324 mV
+     - 321 mV
+     - 329 mV
    * - Time until VDDINT stays within 1.5 % of its new level
      - 2.45 us
      - 2.73 us
      - 2.20 us
    * - Load regulation, settled, 0.1 to 2 mA
-     - 0.28 mV/mA
-     - 1.39 mV/mA
-     - 0.07 mV/mA
+     - 0.29 mV/mA
+     - 1.37 mV/mA
+     - 0.04 mV/mA
 
 The 200 pF on VDDINT carries a fast load step alone until the loop, which crosses over at 1 to 6 MHz, has
 answered, and on the release the pass device cannot sink current. A load whose current changes this fast needs
-more decoupling on VDDINT than the 200 pF assumed here. The curves below are the load_step bench of the run in
+more decoupling on VDDINT than the 200 pF assumed here. Changes over about 1 us are not answered either: a
+release from 2 to 0.1 mA over 1 us lifts VDDINT far above its level at both levels, and above 1.32 V at the
+1.2 V level. The curves below are the load_step bench of the run in
 section 4, drawn by doc/curves.py.
 
 .. image:: curve_load_step.png
@@ -687,7 +684,11 @@ searches each mismatch sample the same way.
 4. **Codes to fuse.** Fuse DropCode into the fuses that drive FuseCode[3:0] and RaiseCode into those that drive
    FuseRaise[3:0]. After each power-up and reset the macro then hops with those codes and no search is needed.
 
-The undershoot at the untrimmed reset code 1000 is given in section 4 beside the trimmed figure.
+The trim is made once, at the tester's temperature and supplies, and the fused dropper code serves the whole
+operating range; the up-hop with the fused raise code misses its limits when cold at low supplies (section 12).
+With the word and codes of a trim at 27 C, VDD 1.2 V and VIN 1.8 V, the down-hop at each corner's own temperature
+and supplies is given in section 4.3 (up-hop bench). The undershoot at the untrimmed reset code 1000 is given in
+section 4 beside the trimmed figure.
 
 9. Model
 ========
@@ -700,7 +701,8 @@ unchanged and models every other block by its equations:
 - The regulator is a PI control of the pass device's source-gate voltage, one integrator state a level, with
   the zero of Rc and Cc dropped during the 23 ns hop window and the idle state following the active one once a
   level has been held. The pass current is tabulated against that voltage.
-- The dropper draws VDDINT / R_ON(VDDINT), with R_ON tabulated from 0.80 to 1.25 V with its gate at VDD.
+- The dropper draws VDDINT / R_ON(VDDINT), with R_ON tabulated from 0.80 to 1.25 V with its gate at VDDINT,
+  where drop_driver puts it.
 - The threshold comparator falls a fixed delay after the string's overdrive, integrated over time, has reached a
   fitted area. The threshold of each code is taken with VDDINT falling at the hop's rate, so it holds the
   string's dynamic ratio and the comparator's own offset.
@@ -714,8 +716,8 @@ us_comp, the regulator, the raiser with its driver, raise_string and raise_comp 
 every parameter into its run folder, runs the model in Icarus, and runs one transistor down-hop of the whole
 macro at the same fused code. The code is the one whose model landing lies nearest 0.900 V, so neither run needs
 a search. The figures below are from ``signoff sim signoff/ducdrop.toml model --corner typical`` on 2026-12-23,
-on the circuits of commit e4ef51d; the down-hops are timed from SelectHigh, through the select filter. The
-model was not run at slow_cold and fast_hot in this cut.
+on the present circuits (results/fused_runs.md); the down-hops are timed from SelectHigh, through the select
+filter. The model was not run at slow_cold and fast_hot in this cut.
 
 .. list-table::
    :header-rows: 1
@@ -726,27 +728,28 @@ model was not run at slow_cold and fast_hot in this cut.
      - typical
    * - Code of the compared hop
      -
-     - 0110
+     - 1000
    * - Down-hop, model
      -
-     - 7.951 ns
+     - 9.319 ns
    * - Down-hop, transistors
      -
-     - 8.003 ns
+     - 9.386 ns
    * - Model error (model_agreement)
      - at most 15 %
-     - 0.66 %
+     - 0.72 %
    * - Up-hop at 2 mA to 1.185 V at FuseRaise 1000, model
      -
-     - 43.1 ns
+     - 43.6 ns
    * - Codes found by the model's search, dropper and raise
      -
-     - 0110, 1011
+     - 0111, 1011
 
 The model also carries the record too long for CI. ``make model-mc`` runs the model's search over 1000 draws of
 the offsets of the threshold comparator, both flags, the OTA and the raise comparator, seed 1. Its record,
 results/model_search_mc.md, was made with the raise path's estimated parameters, before the block simulations
-of the raise path gave the present ones, and has not been made again. The figures below are from it.
+of the raise path gave the present ones, and with the threshold comparator and string as they were before
+their change for fused codes. It has not been made again. The figures below are from it.
 
 .. list-table::
    :header-rows: 1
@@ -826,7 +829,7 @@ block's own sign-off configuration.
      - 11987 um2
    * - thr_comp
      - input pair, loads and mirrors each common-centroid between dummies
-     - 1706 um2
+     - 1756 um2
    * - drop_driver
      - two inverter stages
      - 92.6 um2
@@ -851,13 +854,30 @@ block's own sign-off configuration.
 
 The following figures are not met or not specified, and each is listed in signoff/pending.
 
-- VIN rejection at 1 MHz is below the 30 dB stretch limit (25.6 dB at typical in this cut, 15.9 dB at
-  slow_cold in the run before the raiser).
+- VIN rejection at 1 MHz is below the 30 dB stretch limit (25.6 dB at typical and 15.5 dB at slow_cold,
+  section 4.2).
+- The down-hop at typical misses the 8 ns stretch limit: 9.40 ns from SelectHigh (section 4.1).
+- With the searched codes the up-hop settles within 1.5 % of 1.2 V only after 216.8 ns at slow_cold, and after
+  41.0 to 123.1 ns in four of ten mismatch samples, against 20 ns (section 4.3).
+- The VREF current during a supply hold with VIN up and VDD absent reaches 12.1 nA at fast_hot, against the
+  project's own 10 nA (start-up bench, run of section 4).
+- A part that keeps a dropper code landing below 0.885 V misses the 20 ns down-hop, about 1 part in 40 (design
+  review H11), because the flag StrongARMs' offsets exceed their budget.
 - The 0.9 V flag StrongARMs and the OTA exceed their own offset budgets (3 and 4.5 mV, 3 sigma), and the 1.2 V
   flag StrongARMs have no offset bench yet.
-- A fast load step moves VDDINT by up to 386 mV at 0.9 V (section 7); the load-step catchers are not built.
+- A fast load step moves VDDINT by up to 391 mV at 0.9 V (section 7). Load changes over about 1 us are not
+  answered either: a release from 2 to 0.1 mA over 1 us lifts VDDINT far above its level at both levels, and
+  above 1.32 V at the 1.2 V level. The load-step catchers are not built.
+- With Arm low a down-hop at light load falls only as fast as the load discharges VDDINT, takes several times
+  longer than an up-hop, and undershoots 0.9 V by far more than the 30 mV allowed to the dropper.
 - A hop within about 2 us of a level change uses the loop state held before that change.
-- The model's yield run has not been made again with the simulated raise parameters.
+- With the raise code of a production trim at 27 C, VDD 1.2 V and VIN 1.8 V, the up-hop at 0.1 mA settles within
+  1.5 % of 1.2 V only after 159.2 ns at slow_cold from a level held 3 us, peaking at 1.235 V, and after 82.8 ns at
+  the typical process at -20 C with VDD 1.08 V and VIN 1.62 V, peaking at 1.223 V, against 20 ns and 1.218 V
+  (results/fused_runs.md); in the up-hop bench, 700 ns after a fall, it settles after 126.0 ns at slow_cold,
+  peaking at 1.235 V (results/signoff_split_uphop.md).
+- The model's yield run has not been made again with the simulated raise parameters and the present threshold
+  comparator.
 - The tester formula uses the trim step at 0.9 V (0.224 %), while the step at 1.2 V, where the reading is
   taken, is 0.242 %.
 - The supply current with Arm low was 184.3 uA at fast_hot before the raiser; the 180 uA limit is stated at

@@ -408,7 +408,9 @@ window's timer capacitor, which acts only after a fall of the level. The crossin
 1.08 V, VIN 1.62 V with fast passives; ff_low is ff, 85 C, VDD 1.08 V, VIN 1.62 V with fast passives; ff_wcs is
 ff, 85 C, VDD 1.32 V, VIN 1.98 V with slow passives; ss_198 is ss, -20 C, VDD 1.08 V, VIN 1.98 V with slow
 passives. The drawn blocks ran from their extraction, both in their own benches and in the macro's. Figures are
-given in that order of crossings.
+given in that order of crossings. thr_comp and thr_string changed for fused codes (section 12), and their rows
+are from runs of their own benches on 2026-12-23 (results/fused_runs.md); the rows of the whole macro, the
+regulator and the other blocks were not run again after that change.
 
 .. list-table::
    :header-rows: 1
@@ -420,13 +422,12 @@ given in that order of crossings.
      - Held or mended
    * - thr_comp
      - thr_comp
-     - delay 0.817, 0.403, 0.206, 0.817 ns (0.461 ns at typical)
-     - Held: the 0.5 ns budget is set at typical; the slow crossings equal slow_cold, and the macro's
-       down-hop rows below hold there.
+     - delay 0.440, 0.380, 0.394, 0.440 ns (0.406 ns at typical)
+     - Held: the 0.5 ns budget is set at typical.
    * - thr_string
      - thr_string
-     - lag 36.5, 41.9, 22.5, 19.9 ps (at most 50)
-     - Held.
+     - lag 42.6, 40.6, 41.8, 14.0 ps (at most 50)
+     - Mended: with the base MIM at 14.2 um the lag was 51.2 ps at ss_bcs; at 14.05 um it holds.
    * - dropper
      - dropper
      - 12.63, 18.67, 29.25, 12.63 mA at 0.9 V (at least 12)
@@ -524,7 +525,16 @@ architecture change, but it is kept here with the load step because both change 
 
 Each planted fault is a patch in tests/faults/ that the sign-off applies to a copy of the project, and each must
 turn a passing row into a failing one. The list covers two circuit slips, one layout slip and one logic slip,
-as the specification asks, and one more circuit slip.
+as the specification asks, and two more circuit slips. The sign-off reruns a fault's row at each of that row's
+corners on a patched copy, so each fault is aimed at a row of a short bench. The flags bench drives the analog
+core, without the search logic, through four hops at the end codes, which land far below and far above each
+level (0.837, 1.078, 0.959 and 1.250 V at typical in ``signoff sim signoff/ducdrop.toml flags --corner typical``,
+2026-12-24), and counts the flags that read wrong: about 7 CPU-minutes at typical, where function_typical reran
+the system bench, about 20. raise_comp_stuck is aimed at the raise_comp
+bench, a run of seconds at typical, and not at the system bench's up-hop peak, three runs of about 20
+CPU-minutes each. Each fault's rerun takes one core, so its corners run in series: lag_resistor_slip took
+1133 s on phase_margin's three corners, the longest of the faults in the clean-clone CI run of commit 891b62a,
+and is now aimed at phase_margin_typical, the same figure of the loop bench at typical alone.
 
 .. list-table::
    :header-rows: 1
@@ -535,19 +545,22 @@ as the specification asks, and one more circuit slip.
      - Row that must fail
    * - crossed_flags
      - the two undershoot flags crossed where us_comp is placed in the analog core
-     - function_typical
+     - flag_decisions
    * - divider_ladder
      - the upper MIM of each flag tap of ldo_divider left out
-     - function_typical
+     - flag_decisions
    * - lag_resistor_slip
      - the lag resistor of ldo_comp written with a tenth of its length (2.4 kOhm for 24 kOhm)
-     - phase_margin
+     - phase_margin_typical
    * - string_out_detour
      - the string's output taken round the resistor row on Metal1 in layout/thr_string.py
      - string_tracking of the thr_string configuration
    * - probe_bit_low
      - the search's first trial bit one place low in rtl/search.sv
      - logic_bench
+   * - raise_comp_stuck
+     - the output NAND of raise_comp fed from VDD in place of its comparator stage
+     - raise_comp_delay
 
 lag_resistor_slip is in a block that the model takes its regulator from. The model bench was run with and without
 it at typical (``signoff sim signoff/ducdrop.toml model --corner typical``, without it in the sign-off run of
@@ -662,7 +675,7 @@ covers it. A finding marked *to come* belongs to the load-step catchers (H1, H9,
      - raise_comp reads "above" unbiased or without its bias current; an over-voltage stop on a divider tap at
        1.17 V, above the top raise threshold, biased while the raiser latch is set, resets the latch; a 6 ns
        timeout behind both.
-     - Planted fault raise_comp_stuck against uphop_peak; raise_safety at fast_hot.
+     - Planted fault raise_comp_stuck against raise_comp_delay; raise_safety at fast_hot.
    * - J2
      - The landing moves about 25 mV over VIN at a fixed code, and the over-travel of 160 to 250 mV must be
        covered by the code range.
@@ -670,7 +683,7 @@ covers it. A finding marked *to come* belongs to the load-step catchers (H1, H9,
      - The raiser current is set by a local reference through a replica on its gate, so it moves under 2 %
        over VIN and about 2.5 % over the corners (K6); the raise string spans the thresholds the corners
        need.
-     - raiser_current and raiser_vin; crosssupply rows.
+     - raiser_current and raiser_vin; crosssupply rows (crosstemp bench).
    * - J3
      - The high flag is a fixed 0.915 V tap, so every raise trial trips; no strobe follows a rise.
      - Blocks the raise search and Done.
@@ -743,19 +756,115 @@ The raiser added the following to the architecture. Each change answers the case
        corner.
      - raiser bench: raiser_current, raiser_vin, raise_driver_delay.
 
-12. CPU time with the raiser
+12. Codes fused at 27 C
+=======================
+
+A part is searched once in production and its codes are fused, so the down-hop row must hold with the codes of
+a search at 27 C and typical supplies at every corner. That case changed the hop path as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 30 23
+
+   * - Item
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K7
+     - Codes fused at 27 C landed an ss part at 0.883 V at -20 C and VDD 1.08 V.
+     - Down-hop 26 ns.
+     - thr_comp trips where its mirror balances; drop_driver runs from VDDINT.
+     - fused_downhop at every corner.
+
+13. CPU time with the raiser
 ============================
 
-J5 asks for the CPU budget to be redone from a timed run. One system run at typical, with both searches and
-the up-hops at 1 and 2 mA, 36 us in all, took 18 min 7 s of one core (``time signoff sim
-signoff/ducdrop.toml system --corner typical --samples 0`` on 2026-12-23, on the working tree that became
-commit b212311), against 2.8 CPU-minutes for the 22.5 us run before the raiser. The select-pulse bench at
-typical took about 33 CPU-minutes. An idle transient of the whole macro showed where the time goes: each
-accepted step costs about twice what it did, because the hop control, the flags of both levels and the raise
-path roughly doubled the number of transistors, and each trial of the raise search is a fast edge of its own.
+J5 asks for the CPU budget to be redone from a timed run. In the clean-clone CI run of commit df09aad
+(2026-12-24), whose benches start their operating points from the first guess below, a system run took 39.3 to
+42.3 minutes with eight runs at once, about what it took from 0 V in the earlier runs of this work (38.5 to
+47.0 minutes), since the eight runs at once load the machine more than the runs that measured the saving. A
+transient Newton iteration of the whole macro takes about 10 ms of one core, 89 % of it in the devices' load
+(``rusage all`` over the first 6.2 us of the system deck at typical). The sign-off starts its runs in the order
+of the rows, eight at once: the 13 system runs that the specification's rows need fill two rounds of about 41
+minutes, the crosstemp bench (43 minutes) and two of the three up-hop runs (64 and 65 minutes) take the free
+places of the second round, and the third up-hop run and the two fused runs (about 36 minutes each) start only
+after it. Runs of 40 to 65 minutes each of which searches once thus make three rounds: the spec check took 8274 s and the whole run 9666 s (exit 0, SIGNOFF OPEN, faults caught),
+before the short benches and the planted faults, against the 120 minutes that the whole of CI may take; the
+item stays in signoff/pending (ci_time). Commits 1fee2a7 and e906f12, named below, were earlier states of this
+work whose CI did not finish; they are not in the repository's history, whose commit 2c25d1a holds that work.
 
-The whole sign-off therefore needs about 600 CPU-minutes, or about 80 minutes on 8 cores, well over the 30
-minutes that CI aims at; the longest benches get 90 minutes a run. The supply-end bench runs at the typical
-corner only, as the temperature bench does. No whole run has finished yet: the one started in CI on commit
-e4ef51d was stopped during its system bench (results/raiser_runs.md), whose first eight runs took about 20
-minutes of wall time on 8 cores. The item stays in signoff/pending until the step cost comes down.
+Where the time goes: a search is ten trials, each a down-hop and an up-hop, and each hop of the whole macro
+costs about a minute of CPU. In the system run at typical a microsecond with a trial hop takes 1,450 to 1,840
+accepted steps against about 130 in a quiet one, so the twenty trial hops hold about 32,000 of the run's 41,000
+steps (the system run of the clean-clone CI run of commit 1fee2a7). The reset-code hop took 1,257 accepted steps
+in 30 ns, a median step of 8.8 ps, and the node that moved most from step to step was spread over the hop
+control's delays and latches, the flags and the loop's capacitor switches: no one node sets the step (scratch
+run of that deck with every node saved). A quarter of the steps are rejected by the truncation error: Newton's
+limit per step raised from 10 to 40 iterations gave the same steps. From 0 V each operating point took 10,500 to
+18,000 Newton iterations of gmin stepping, 1.5 to 2.5 minutes, since direct iteration meets a singular matrix;
+source stepping alone and a transient alone fail at typical, and a second operating point after ``alter`` of
+the trim sources, without ``reset``, needed gmin stepping again (16,654 iterations). The macro benches now start
+Newton's method from the op_point bench's solution at their corner (benches/nodeset.spice) and converge in 15
+to 20 iterations; an accuracy run at typical went from 8 to 2.3 minutes with the same figures (Design
+failures, section 9).
+
+What was tried: the planted faults were aimed at rows of short benches, because the sign-off reruns a fault's
+row on a patched copy after the spec check (section 9); the crosstemp bench makes one production trim at typical
+for its temperature hops and the supply ends, and the up-hop bench makes the production trim at 27 C with its
+corner's process and then holds that word and those codes at the corner for the select pulses, glitches and
+2 mA hops, whose first fall is the fused-code down-hop, which removes seven searches of the whole macro. Looser simulator options stop
+runs: ``reltol=1e-3`` at the first trial (a scratch run of the system deck at typical), ``xtrtol=3`` and
+``xtrtol=7`` at later trials, and ``reltol=2e-4`` with ``xtrtol=2`` in every system run of three corners and
+five samples; ``itl2=500`` left the accuracy bench's sweep at slow_cold without an operating point; the
+trapezoidal rule, which took 22 % fewer iterations over the reset-code hop, stopped the up-hop bench at
+fast_hot at the first search trial; 2 fF of wire load on every net of the schematic blocks did not keep
+``reltol=1e-3`` or ``xtrtol=7`` from stopping at that trial. With ``chgtol`` lowered by the factor that
+``reltol`` was raised, the system deck ran through at typical and slow_cold with 14 to 22 % fewer steps and
+every figure within 25 uV and 4 ps, but with ``reltol=2e-3 chgtol=5e-16`` three of the ten mismatch samples
+stopped at search trials. ``reltol=1e-3 chgtol=1e-15`` ran one of those samples through, and in a clean-clone
+CI run the three corners and five samples of the system bench, about 7 % faster, but stopped the search deck at
+typical and sample 6 (Design failures, sections 6 and 9).
+
+What it would take: on the machine of these runs CI's 120 minutes hold two rounds of eight searching runs at most,
+16 runs, and the system bench alone needs 13 for the specification's rows, the up-hop bench three and the
+crosstemp bench one. The fused bench's two runs have gone into the up-hop bench, which makes the production trim
+at 27 C and runs its hops with the fused codes at its corner, as a production part does; that leaves 17.
+Beyond that, a hop of the whole macro would have to cost well under its present minute of CPU, and no one part of
+the circuit sets that cost: over the reset-code hop the steps are spread over about fifteen events in 30 ns,
+leaving out the flag comparators spared a sixth of them and the raise path a twentieth, and 2 fF of wire load on
+every net of the schematic blocks, or 5 fF on those of the hop control, spared none (Design failures, section 9).
+The analog core without the co-simulated logic would not help either: the flags bench, which drives the core
+alone, stopped at its first hop at ngspice's default truncation tolerance and runs at 1 as the other benches do.
+
+The machine counts as much as the benches: the circuits cost the same transient iterations as those of commit
+2883117, and a system run at typical took about 16 CPU-minutes on the machine of 2026-12-23 against about 35 alone
+on the 8-core 2.0 GHz machine of these runs (Design failures, section 9). The sign-off thus fits CI's 120 minutes
+on a machine like the former, or on more cores, and not on this one. The clean-clone CI run of commit 891b62a
+(2026-12-25), which shared this machine with two other simulations for its first two hours, took 10729 s (spec
+check 9379 s, planted faults 1136 s), exit 0, with every figure of df09aad's run. That of commit cb27511 on the
+same day, with the lag-resistor slip judged at typical alone (section 9) and only four low-priority scratch runs
+beside it, took 7673 s (spec check 6989 s, planted faults 483 s), exit 0: its system runs took 31 to 33 minutes
+with eight at once, against 39 to 42 in df09aad's run on the same kind of machine a day earlier
+(results/signoff_raise_path.md).
+
+With the production trim in the up-hop bench (commit 20774f0, results/signoff_production_trim.md) the spec check
+took 7886 s and the whole run 8492 s, exit 0, with one scratch simulation beside it for its first 30 minutes; only
+the up-hop bench's figures moved. The spec check is bound by a chain of runs as much as by their sum. The sign-off
+starts runs in the order of the rows, eight at once: the 13 system runs first, then the crosstemp run and the up-
+hop runs at typical, slow_cold and fast_hot. The sixteen runs before the last up-hop run fill two rounds, so it
+started at 77.9 minutes, when the first system run of the second round ended (those took 41 to 42 minutes, the
+first round 36 to 38), and its search and pulse deck, one after the other, ended at 131.3 minutes, 11.4 minutes
+after every other run of the spec check. A shorter chain needed a shorter up-hop run, so its pulse deck, about 30
+minutes after a search of about 25, now runs as three decks at once, each from a settled 1.2 V with the fused
+codes: the early pulses, the late pulses with the up-hop and the low glitches, and the hops at 2 mA (commit
+ddcf51c). In the clean-clone CI run of that commit, alone on the machine (results/signoff_split_uphop.md), the
+three decks took 16 to 23 minutes at once where the one deck had taken about 30, every figure moved by under 0.02
+ns, 0.1 mV or 0.003 percentage points but the slow 0.1 mA up-hop at slow_cold (124.4 to 126.0 ns), and the last
+up-hop run ended 3.2 minutes after every other run. The spec check took 7140 s and the whole run 7863 s, exit 0.
+The spec check is now bound by its work, about 120 minutes of eight cores on this machine: the cost of a search
+trial is set by the evaluation of the transistors at the steps that the trial's edges need (Design failures,
+section 9), so fitting CI's 120 minutes needs a faster machine or more cores. The clean-clone CI run of commit f05ab43, with
+the same circuits and benches and two start-up runs fewer, took 9210 s later that day on the same machine
+(spec check 8365 s): its first eight system runs took 41 to 44 minutes against 33 to 35, so the machine's own
+speed moves by about a quarter within a day.

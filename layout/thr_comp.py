@@ -209,18 +209,17 @@ def diode(device):
 # ----------------------------------------------------------------------------
 
 TAIL_Y = 0.0
-tail = mos("nmos", 3.0, TAIL_Y, 32, 0.5, 16)
-bias_diode = mos("nmos", 18.9, TAIL_Y, 2, 0.5, 1)
-bias_switch = mos("nmos", 23.0, TAIL_Y, 2, 0.13, 1)
-bias_off = mos("nmos", 24.6, TAIL_Y, 0.5, 0.13, 1)
+tail = mos("nmos", 5.77, TAIL_Y, 32, 0.5, 16)
+bias_diode = mos("nmos", 22.45, TAIL_Y, 2, 0.5, 1)
+bias_off = mos("nmos", 24.5, TAIL_Y, 0.5, 0.13, 1)
+bias_switch = mos("nmos", 26.78, TAIL_Y, 2, 0.13, 1)
 
-# nbias: tail gates, the diode and both bias switches
+# nbias: tail gates, the diode, the pull-down and the switch
 post = bias_diode["x"] - 0.55
 box("m1", tail["gate"][2] - 0.1, tail["gate"][1], bias_diode["gate"][0] + 0.1, tail["gate"][3])
 wire("m1", post, tail["gate"][1] + 0.1, post, bias_diode["bar"][3] - 0.15)
 box("m1", post - 0.15, bias_diode["bar"][1], bias_switch["bar"][2], bias_diode["bar"][3])
 wire("m1", bias_off["evens"][0], bias_off["bar"][1] + 0.15, bias_off["evens"][0], bias_diode["bar"][3] - 0.15, 0.16)
-box("m1", bias_switch["bar"][2] - 0.1, bias_diode["bar"][1], bias_off["evens"][0] + 0.08, bias_diode["bar"][3])
 
 # ground rail under the row
 VSS_Y = -1.3
@@ -237,8 +236,8 @@ for x in (0.5, 9.0, 16.0, 25.0):
 # ----------------------------------------------------------------------------
 
 PAIR_Y = 3.9
-PAIR_PITCH = 3.66
-pair = [mos("nmos", i * PAIR_PITCH, PAIR_Y, 4, 1, 2, flip=True) for i in range(6)]
+PAIR_PITCH = 4.42
+pair = [mos("nmos", i * PAIR_PITCH, PAIR_Y, 8, 0.5, 4, flip=True) for i in range(6)]
 dummy_left, in2_a, in1_a, in1_b, in2_b, dummy_right = pair
 
 # tail plate joins the pair's sources to the tail drains
@@ -254,9 +253,9 @@ for device, x in ((dummy_left, -0.5), (dummy_right, dummy_right["right"] + 0.45)
 
 # sizes as in the schematic; each load and mirror device is drawn as two equal units
 LOAD = {"w": 4, "l": 0.13, "ng": 2}
-MIRROR = {"w": 4, "l": 0.25, "ng": 2}
+MIRROR = {"w": 4, "l": 0.13, "ng": 2}
 NOR_P = {"w": 2, "ng": 1}
-INV_N = 1
+INV = {"w": 2, "ng": 1}
 
 
 def unit_width(l, ng):
@@ -271,30 +270,40 @@ loads = [mos("pmos", load_x + i * load_pitch, LOAD_Y, LOAD["w"] / 2, LOAD["l"], 
 load_dummy_left, ld1_a, ld2_a, mp1_a, mp2_a, mp2_b, mp1_b, ld2_b, ld1_b, load_dummy_right = loads
 LOAD_END = loads[-1]["right"]
 
-# logic PMOS right of the loads, each NMOS partner straight above it in the next row
+# idle pull-ups left of the loads, where the x1 and x2 rails end
+off1 = mos("pmos", load_x - 3.93, LOAD_Y, 0.5, 0.13, 1)
+off2 = mos("pmos", load_x - 2.43, LOAD_Y, 0.5, 0.13, 1)
+
+# logic PMOS right of the loads
+# The bias switch is flipped, so that its gate bar is on top, clear of the ibias
+# and nbias columns that rise from below.
 LOGIC_X = LOAD_END + 1.0
-logic_x = [LOGIC_X + i * 1.5 for i in range(4)] + [LOGIC_X + 6.0, LOGIC_X + 8.0]
-invp = mos("pmos", logic_x[0], LOAD_Y, 2 * INV_N, 0.13, 1)
-off1 = mos("pmos", logic_x[1], LOAD_Y, 0.5, 0.13, 1)
-off2 = mos("pmos", logic_x[2], LOAD_Y, 0.5, 0.13, 1)
-armp = mos("pmos", logic_x[3], LOAD_Y, 1, 0.13, 1)
-norp1 = mos("pmos", logic_x[4], LOAD_Y, NOR_P["w"], 0.13, NOR_P["ng"])
-norp2 = mos("pmos", logic_x[5], LOAD_Y, NOR_P["w"], 0.13, NOR_P["ng"])
+logic_x = [LOGIC_X + i * 1.5 for i in range(6)]
+invp = mos("pmos", logic_x[0], LOAD_Y, INV["w"], 0.13, INV["ng"])
+norp2 = mos("pmos", logic_x[1], LOAD_Y, NOR_P["w"], 0.13, NOR_P["ng"])
+off5 = mos("pmos", logic_x[2], LOAD_Y, 0.5, 0.13, 1)
+norp1 = mos("pmos", logic_x[3], LOAD_Y, NOR_P["w"], 0.13, NOR_P["ng"])
+armp = mos("pmos", logic_x[4], LOAD_Y, 1, 0.13, 1)
+bias_switch_p = mos("pmos", logic_x[5], LOAD_Y, 2, 0.13, 1, flip=True)
 
 # supply line over the PMOS row
+# The line stops at the inverter, because further on it would short the nor1 bar
+# and the gate bar of the bias switch. The PMOS beyond take vdd from the line at 13.6.
 VDD_Y = 12.9
-box("m1", -2.2, VDD_Y - 0.15, norp1["bar"][2], VDD_Y + 0.15)
-for device in (invp, off1, off2, armp):
+box("m1", -2.2, VDD_Y - 0.15, invp["bar"][2], VDD_Y + 0.15)
+for device in (off1, off2):
     wire("m1", device["evens"][0], device["bar"][1] + 0.15, device["evens"][0], VDD_Y, 0.16)
 for device, x in ((load_dummy_left, load_x - 0.45), (load_dummy_right, LOAD_END + 0.45)):
     tie(device, x)
 place(pcell("ntap1", w="1u", l="1u"), -2.2, LOAD_Y + 0.5)
 wire("m1", -1.7, LOAD_Y + 1.0, -1.7, VDD_Y)
-NTAP_X = norp2["right"] + 0.7
+NTAP_X = bias_switch_p["right"] + 0.7
 place(pcell("ntap1", w="1u", l="1u"), NTAP_X, LOAD_Y + 0.5)
 wire("m1", NTAP_X + 0.5, LOAD_Y + 1.0, NTAP_X + 0.5, 13.6)
-wire("m1", NTAP_X + 0.5, 13.6, norp1["bar"][2] - 0.3, 13.6)
-wire("m1", norp1["bar"][2] - 0.3, 13.6, norp1["bar"][2] - 0.3, VDD_Y)
+wire("m1", NTAP_X + 0.5, 13.6, invp["evens"][0], 13.6)
+wire("m1", invp["evens"][0], 13.6, invp["evens"][0], VDD_Y)
+for device in (off5, norp1, armp):
+    wire("m1", device["evens"][0], device["bar"][1] + 0.15, device["evens"][0], 13.6, 0.16)
 box("nwell", -2.8, LOAD_Y - 0.6, NTAP_X + 1.6, VDD_Y + 0.4)
 
 # one implant over the load row, the gaps between units are under the pSD space
@@ -316,34 +325,31 @@ mirror = [mos("nmos", mirror_x + i * mirror_pitch, MIRROR_Y, MIRROR["w"] / 2, MI
               MIRROR["ng"] // 2) for i in range(6)]
 mirror_dummy_left, mn1_a, mn2_a, mn2_b, mn1_b, mirror_dummy_right = mirror
 
-invn = mos("nmos", logic_x[0], MIRROR_Y, INV_N, 0.13, 1)
 # idle pull-downs beside the mirror, to keep y and out1 short
 off3 = mos("nmos", mirror_x - 2.0, MIRROR_Y, 0.5, 0.13, 1)
 off4 = mos("nmos", mirror[-1]["right"] + 1.1, MIRROR_Y, 0.5, 0.13, 1)
-armn = mos("nmos", logic_x[3], MIRROR_Y, 0.5, 0.13, 1)
-norn2 = mos("nmos", logic_x[4], MIRROR_Y, 1, 0.13, 1)
-norn1 = mos("nmos", logic_x[5], MIRROR_Y, 1, 0.13, 1)
+
+# inverter, NOR and arm NMOS straight above their PMOS partners
+invn = mos("nmos", logic_x[0], MIRROR_Y, INV["w"], 0.13, INV["ng"])
+norn1 = mos("nmos", logic_x[1], MIRROR_Y, 2, 0.13, 1)
+norn2 = mos("nmos", logic_x[3], MIRROR_Y, 1, 0.13, 1)
+armn = mos("nmos", logic_x[4], MIRROR_Y, 0.5, 0.13, 1)
 
 # ground line over the NMOS row, tied down to the rail under the tail
 GND_Y = 17.0
-box("m1", -1.65, GND_Y - 0.15, norn1["right"] + 0.3, GND_Y + 0.15)
-for device in (invn, off4, off3, armn, norn2, norn1):
+box("m1", -1.65, GND_Y - 0.15, armn["right"] + 0.3, GND_Y + 0.15)
+for device in (off3, off4, invn, norn1, norn2, armn):
     wire("m1", device["evens"][0], device["bar"][1] + 0.15, device["evens"][0], GND_Y, 0.16)
 for device, x in ((mirror_dummy_left, mirror_x - 0.5), (mirror_dummy_right, mirror[-1]["right"] + 0.45)):
     tie(device, x)
     wire("m1", x, device["bar"][1], x, GND_Y)
-for x in (1.0, 10.0, 19.0, norn1["right"] - 0.5):
+for x in (1.0, 10.0, 19.0, armn["right"] - 0.5):
     place(pcell("ptap1", w="1u", l="1u"), x - 0.5, GND_Y + 0.6)
     wire("m1", x, GND_Y, x, GND_Y + 1.0)
 via(-1.5, GND_Y, "m1", "m3")
 wire("m3", -1.5, VSS_Y, -1.5, GND_Y)
 via(-1.5, VSS_Y, "m2", "m3")
 wire("m2", -1.5, VSS_Y, -0.5, VSS_Y)
-
-# above: both NOR pull-downs
-x1, y1 = strap_point(norn2)
-x2, y2 = strap_point(norn1)
-wire("m2", x1, y1, x2, y2)
 
 for device in (ld1_a, ld1_b, ld2_a, ld2_b, mn1_a, mn1_b):
     diode(device)
@@ -369,14 +375,15 @@ place(pcell("cmim", w=f"{CREF}u", l=f"{CREF}u"), CREF_X, CREF_Y)
 # ----------------------------------------------------------------------------
 
 # Rails that swing against each other are kept apart by a quiet one (innf, arm, armb).
+# out1 runs over the mirror between its gate bars and its straps, off the y gate bars.
 RAILS = {"x2": 5.6, "inp": 6.5, "innf": 7.4, "x1": 8.3, "arm": 9.2,
-         "y": 12.4, "armb": 13.3, "out1": 14.2, "above": 15.1, "out2": 16.0,
+         "y": 12.4, "armb": 13.3, "out1": 14.85, "above": 15.1,
          "armb_low": -2.6}
 
 
 # input pair and the load gates below the PMOS row
-to_rail("inp", in1_a["gate"][0] + 0.13, gate_y(in1_a), "m1", away=+1)
-to_rail("inp", in1_b["gate"][2] - 0.19, gate_y(in1_b), "m1", away=+1)
+to_rail("inp", in1_a["gate"][0] + 2.14, gate_y(in1_a), "m1", away=+1)
+to_rail("inp", in1_b["gate"][2] - 2.14, gate_y(in1_b), "m1", away=+1)
 to_rail("innf", in2_a["gate"][0] + 0.24, gate_y(in2_a), "m1", away=+1)
 to_rail("innf", in2_b["gate"][0] + 0.26, gate_y(in2_b), "m1", away=+1)
 to_rail("x2", in2_a["strap"][0] + 0.15, strap_y(in2_a), "m2")
@@ -398,31 +405,51 @@ for load, mirror_unit in ((mp2_a, mn2_a), (mp2_b, mn2_b)):
     box("m2", mirror_unit["strap"][2] - 0.1, mirror_unit["strap"][1], mirror_unit["strap"][2] + 0.3,
         mirror_unit["strap"][3])
     to_rail("out1", mirror_unit["strap"][2] + 0.155, strap_y(mirror_unit), "m2")
-to_rail("y", mn1_a["gate"][0] + 0.02, gate_y(mn1_a), "m1")
-to_rail("y", mn1_b["strap"][2] - 0.1, strap_y(mn1_b), "m2")
-to_rail("out1", mp1_a["strap"][2] - 0.15, strap_y(mp1_a), "m2")
-to_rail("out1", mp1_b["strap"][0] + 0.03, strap_y(mp1_b), "m2")
+to_rail("y", mn1_a["gate"][0] - 0.03, gate_y(mn1_a), "m1")
+to_rail("y", mn1_b["gate"][0] - 0.03, gate_y(mn1_b), "m1")
+for device in (mp1_a, mp1_b):
+    to_rail("out1", device["strap"][2] - 0.15, strap_y(device), "m2")
 
 # logic
-for device, gate, drain in ((invp, "out1", "out2"), (off1, "arm", "x1"), (off2, "arm", "x2"),
-                            (armp, None, "armb"), (invn, "out1", "out2"), (off4, "armb", "out1"),
-                            (off3, "armb", "y"), (armn, None, "armb"), (norn2, None, "above")):
+for device, gate, drain in ((off1, "arm", "x1"), (off2, "arm", "x2"), (invp, "x2", None),
+                            (off5, "arm", None), (armp, None, "armb"), (off3, "armb", "y"),
+                            (off4, "armb", "out1"), (invn, "out1", None), (armn, None, "armb"),
+                            (norn2, None, "above")):
     if gate:
         to_rail(gate, *gate_point(device, 0.05), "m1")
-    to_rail(drain, *strap_point(device, 0.40), "m2")
+    if drain:
+        to_rail(drain, *strap_point(device, 0.40), "m2")
 
-# each NOR gate net drops on one column through both rows
-for net, upper, lower in (("armb", norp1, norn2), ("out2", norp2, norn1)):
-    column = shared(upper["gate"], lower["gate"])
-    to_rail(net, column, gate_y(upper), "m1")
-    to_rail(net, column, gate_y(lower), "m1")
-box("m2", norp2["strap"][0], norp2["strap"][1], norp2["strap"][2] + 0.35, norp2["strap"][3])
-to_rail("above", norp2["strap"][2] + 0.2, strap_y(norp2), "m2")
+# armb drops to the NOR gates on one column through both rows
+column = gate_point(norp1, 0.05)[0]
+for device in (norp1, norn2):
+    to_rail("armb", column, gate_y(device), "m1")
+
+# above from the output side of the NOR
+for device in (norp2, norn1):
+    box("m2", device["strap"][0], device["strap"][1], device["strap"][2] + 0.65, device["strap"][3])
+    to_rail("above", device["strap"][2] + 0.5, strap_y(device), "m2")
+
+# out2 needs no rail, because the gates of norp2 and norn1 share one column through
+# both rows. The inverter and off5 drains reach that column on metal2, clear of the NOR straps.
+column = gate_point(norp2, 0.05)[0]
+box("m2", invp["strap"][2] - 0.3, off5["strap"][1], off5["strap"][2], off5["strap"][3])
+for device, link in ((invp, strap_y(off5)), (invn, norn1["strap"][1] - 0.5)):
+    x = device["strap"][2] - 0.15
+    wire("m2", x, strap_y(device), x, link)
+    wire("m2", x, link, column, link)
+    via(column, link, "m2", "m3")
+for device in (norp2, norn1):
+    via(column, gate_y(device), "m1", "m3")
+low, high = gate_y(norp2), norn1["strap"][1] - 0.5
+wire("m3", column, low, column, high)
+stubs.append(("out2", column, low, high))
 
 # bias switches, armb through a rail of its own under the tail
 arm_column = shared(bias_switch["gate"], armp["gate"])
 for device in (bias_switch, armp, armn):
     to_rail("arm", arm_column, gate_y(device), "m1")
+to_rail("armb", *gate_point(bias_switch_p, 0.05), "m1")
 to_rail("armb_low", *gate_point(bias_off, 0.05), "m1")
 JUMP_X = NTAP_X + 2.2
 wire("m3", JUMP_X, RAILS["armb_low"], JUMP_X, RAILS["armb"])
@@ -430,6 +457,18 @@ for net in ("armb", "armb_low"):
     via(JUMP_X, RAILS[net], "m3", "m4")
     rail_span[net].append(JUMP_X)
 stubs.append(("armb", JUMP_X, RAILS["armb_low"], RAILS["armb"]))
+
+# ibias and nbias rise to the PMOS switch, each on a column of its own
+nbias_x, nbias_top = bar_point(bias_switch_p)
+ibias_x, ibias_top = strap_point(bias_switch_p, 0.40)
+box("m1", bias_switch["bar"][2] - 0.1, bias_switch["bar"][1], nbias_x + 0.15, bias_switch["bar"][3])
+box("m2", bias_switch["strap"][2] - 0.1, bias_switch["strap"][1], ibias_x + 0.15, bias_switch["strap"][3])
+for net, x, low, high, layer in (("nbias", nbias_x, bar_point(bias_switch)[1], nbias_top, "m1"),
+                                 ("ibias", ibias_x, strap_y(bias_switch), ibias_top, "m2")):
+    via(x, low, layer, "m3", away=+1)
+    via(x, high, layer, "m3")
+    wire("m3", x, low, x, high)
+    stubs.append((net, x, low, high))
 
 # innf to the resistor and the capacitor's top plate
 x, y = innf_end

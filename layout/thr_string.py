@@ -174,7 +174,7 @@ for position, leg in enumerate(ORDER):
 for position, leg in enumerate(ORDER):
     place(pcell("rppd", w="0.5u", l=f"{UNIT}u", b="0"), bar_x(position), 0)
 place(pcell("rppd", w="0.5u", l="11.68u", b="0"), bar_x(-1), 0)
-place(pcell("rppd", w="0.5u", l="22.16u", b="0"), bar_x(-2), 0)
+place(pcell("rppd", w="0.5u", l="25.5u", b="0"), bar_x(-2), 0)
 
 # ----------------------------------------------------------------------------
 # Lanes and tracks
@@ -274,7 +274,7 @@ for side, rows, x in (("left", left_rows, left_mim_x), ("right", right_rows, rig
 # ----------------------------------------------------------------------------
 
 # vddint leaves the top of the top resistor, foot the top of the base resistor
-for position, net, length in ((-1, "vddint", 11.68), (-2, "foot", 22.16)):
+for position, net, length in ((-1, "vddint", 11.68), (-2, "foot", 25.5)):
     x = bar_x(position) + 0.25
     y = length + 0.88
     wire("m1", x, length + 0.28, x, y)
@@ -284,7 +284,7 @@ for position, net, length in ((-1, "vddint", 11.68), (-2, "foot", 22.16)):
     on_lane("left", net, y)
 
 CTOP = 25.8
-CBASE = 15.7
+CBASE = 14.05
 ctop_x = left_mim_x - 2.0
 ctop_y = -CTOP - 15.0
 cbase_x = ctop_x + CTOP + 2.4

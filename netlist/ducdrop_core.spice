@@ -26,7 +26,9 @@ xstring vddint vss thr code3 code2 code1 code0 vdd thr_string
 xcomp vdd vss thr vref darm ithr above thr_comp
 
 * dropper
-xdriver vdd vss drive dgate drop_driver
+* The driver runs from VDDINT, so the dropper's gate follows VDDINT down the hop and its
+* current at the threshold, which sets the over-travel, is the same at any VDD.
+xdriver vddint vss drive dgate drop_driver
 xdropper vddint dgate vss dropper
 
 * raise path

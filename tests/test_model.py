@@ -531,8 +531,8 @@ def test_model_compiles_hops_and_searches(tmp_path):
     search = subprocess.run(["vvp", "-n", "model.vvp", "+out=search.dat", "+fall_ns=-1", "+start_ns=6200",
                              "+stop_ns=30000"], cwd=tmp_path, capture_output=True, text=True)
     assert "done = 1" in search.stdout, search.stdout + search.stderr
-    # the transistor search of the crosstemp bench at typical keeps the same codes, 0110 and 1011
-    assert "code = 0110" in search.stdout, search.stdout
+    # the transistor searches of the system and up-hop benches at typical keep the same codes, 0111 and 1011
+    assert "code = 0111" in search.stdout, search.stdout
     assert "raise_code = 1011" in search.stdout, search.stdout
 
     # with Arm low neither hop comparator is armed, so no strobe comes and Done stays low

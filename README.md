@@ -4,7 +4,9 @@ ducdrop is a hard macro for the IHP SG13G2 process. It is a linear regulator for
 (VDDINT) that hops between 1.2 V and 0.9 V. The regulator alone can only source current, so a quick dropper, a
 large lv NMOS, pulls VDDINT down in a few nanoseconds. A continuous-time comparator turns the dropper off at a
 threshold above 0.9 V, so that the delay through comparator and driver lands the output between 0.870 V and
-0.915 V. The threshold is one of 16 codes of a compensated rppd string. An on-chip successive-approximation search,
+0.915 V. The dropper's driver runs from VDDINT and the comparator has no offset that follows VDD, so a code
+lands within a few millivolts of the same level at any supply and temperature, and a dropper code fused from a
+search at 27 C serves every corner. The threshold is one of 16 codes of a compensated rppd string. An on-chip successive-approximation search,
 clocked at 1 MHz, fires trial hops and keeps the lowest code whose hop does not trip a StrongARM flag 10 mV below
 the settled level. The technique is the quick dropper of "VDD-Hopping Accelerators for On-Chip Power Supply
 Circuit to Achieve Nanosecond-Order Transient Time" (Onizuka et al., Section III).
@@ -25,8 +27,8 @@ flow. The datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
-The regulator runs from VIN, the hop path and the logic from VDD. Each level keeps its own compensation
-capacitor, so the loop state held at a level comes back with it.
+The regulator runs from VIN, the hop path and the logic from VDD, and the dropper's driver from VDDINT. Each
+level keeps its own compensation capacitor, so the loop state held at a level comes back with it.
 
 ```
  VIN ──► supply_good ─ holds the pass device off until VDD is good
@@ -72,74 +74,80 @@ The pins are listed below.
 
 ## 3. Results
 
-The raise path has no finished sign-off run yet. Its figures are recorded in results/raiser_runs.md: block
-benches at the three corners, the macro benches at typical one at a time, and the system bench of a sign-off
-run in CI on a clean clone of commit e4ef51d, stopped during that bench. At typical and fast_hot the macro hops,
-runs both searches and lands, with up-hops within 1.5 % of 1.2 V after at most 10.0 ns and peaking at most
-1.206 V, and down-hops within 8.0 ns of SelectHigh. At slow_cold and in one mismatch sample the system bench's
-operating point failed, and another mismatch sample kept a raise code whose up-hops at 1 and 2 mA land 21 mV
-low and settle only after 61 ns; both are open (Design failures, section 8; signoff/pending).
-
-The table below is from the macro before the raiser and the select filter were added, from one run of
-`signoff run signoff/ducdrop.toml`, recorded in full, with the date and the commit it ran on, in
-results/signoff_model_logic.md; doc/datasheet.rst gives the same figures as a
-datasheet. In that run the four drawn blocks of the hop core (thr_string, thr_comp, drop_driver, dropper) were
-simulated from their extracted netlists (capacitance only) and every other block from its schematic; the Netlist
-column says so for each row as *hop core extracted*. A figure marked *model* comes from the real-number model.
-Each figure is the worst over the corners named. A row marked *stretch* gates nothing; a row marked *own* is the
-project's own.
+The table below is from the clean-clone CI run of commit ddcf51c on 2026-12-26, recorded in full in
+results/signoff_split_uphop.md; doc/datasheet.rst gives the raise path's block figures. The up-hop bench
+makes a production trim at 27 C, VDD 1.2 V and VIN 1.8 V with each corner's process and then holds that word and
+those codes at the corner, as a fused part does; the system bench searches at each corner's own conditions. The four drawn blocks of
+the hop core (thr_string, thr_comp, drop_driver, dropper) were simulated from their extracted netlists
+(capacitance only) and every other block from its schematic; the Netlist column says so for each row as *hop
+core extracted*. A figure marked *model* comes from the real-number model. Each figure is the worst over the
+corners named, and the down-hops are timed from SelectHigh. A row marked *stretch* gates nothing; a row marked
+*own* is the project's own.
 
 | Row | Limit | typical | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
 | function (hop, search, landing, up-hop) | 1 | 1 | 1 | 1 | hop core extracted | met |
-| down-hop to within 15 mV of 0.9 V, 0.1 mA | at most 20 ns | 3.10 ns | 5.73 ns | 1.99 ns | hop core extracted | met |
-| down-hop at typical (stretch) | at most 8 ns | 3.10 ns | | | hop core extracted | met |
-| down-hop, 10 mismatch samples, trim and search redone (own) | at most 20 ns | 3.08 to 10.16 ns | | | hop core extracted | met |
-| undershoot after the search, 0.1 mA | at most 30 mV | 3.2 mV | 7.0 mV | 1.6 mV | hop core extracted | met |
-| undershoot after the search, 10 mismatch samples | at most 30 mV | 1.2 to 14.9 mV | | | hop core extracted | met |
-| undershoot at the fused reset code 1000 (printed) | none | 4.8 mV | 6.7 mV | 8.8 mV | hop core extracted | printed |
-| undershoot with the 27 C code at -20 C / 85 C (stretch) | at most 30 mV | 8.6 / 4.3 mV | | | hop core extracted | met |
-| up-hop 0.9 V to 1.185 V, 2 mA | at most 300 ns | 55.7 ns | 74.6 ns | 49.3 ns | hop core extracted | met |
-| VDDINT error after output trim, both levels, 0.1 and 2 mA | at most 1.5 % | 0.09 % | 0.19 % | 0.05 % | hop core extracted | met |
-| the same, 10 mismatch samples | at most 1.5 % | 0.04 to 0.21 % | | | hop core extracted | met |
-| loop phase margin, both levels, 0.1, 1 and 2 mA | at least 50 deg | 60.8 deg | 57.8 deg | 60.0 deg | hop core extracted | met |
-| start-up settling after the last supply ramp, 2 mA | at most 10 us | 5.2 us | 8.2 us | 3.3 us | hop core extracted | met |
-| highest VDDINT over the three start-up sequences | at most 1.32 V | 1.205 V | 1.201 V | 1.213 V | hop core extracted | met |
-| quiescent current, 0.9 V level, comparators off | at most 180 uA | 153.6 uA | | | hop core extracted | met |
-| VIN rejection at 1 MHz, 2 mA (stretch) | at least 30 dB | 26.9 dB | 15.9 dB | 28.8 dB | hop core extracted | missed |
-| lowest VDDINT under 2 to 400 ns SelectHigh pulses (own) | at least 0.870 V | 0.894 V | 0.890 V | 0.895 V | hop core extracted | met |
+| down-hop to within 15 mV of 0.9 V, 0.1 mA | at most 20 ns | 9.40 ns | 13.04 ns | 7.20 ns | hop core extracted | met |
+| down-hop at typical (stretch) | at most 8 ns | 9.40 ns | | | hop core extracted | missed |
+| down-hop, 10 mismatch samples, trim and search redone (own) | at most 20 ns | 9.32 to 16.91 ns; a part that keeps a code landing below 0.885 V misses 20 ns (about 1 part in 40, design review H11) | | | hop core extracted | failing |
+| down-hop with the word and codes of a production trim at 27 C, at the corner's temperature and supplies (own) | at most 20 ns | 9.39 ns | 13.05 ns | 7.19 ns | hop core extracted | met |
+| undershoot after the search, 0.1 mA | at most 30 mV | 4.2 mV | 0.5 mV | 8.6 mV | hop core extracted | met |
+| undershoot after the search, 10 mismatch samples | at most 30 mV | 0.4 to 13.9 mV | | | hop core extracted | met |
+| undershoot at the fused reset code 1000 (printed) | none | 2.4 mV | 1.9 mV | 7.8 mV | hop core extracted | printed |
+| undershoot with the 27 C code at -20 C / 85 C (stretch) | at most 30 mV | 3.5 / 3.6 mV | | | hop core extracted | met |
+| up-hop 0.9 V to 1.185 V, 2 mA | at most 300 ns | 9.95 ns | 13.03 ns | 8.02 ns | hop core extracted | met |
+| up-hop until VDDINT stays within 1.5 % of 1.2 V, 0.1, 1 and 2 mA (own) | at most 20 ns | 9.96 ns | 216.8 ns | 8.00 ns | hop core extracted | missed |
+| the same, 10 mismatch samples (own) | at most 20 ns | 9.5 to 123.1 ns | | | hop core extracted | missed |
+| highest VDDINT after an up-hop, 0.1, 1 and 2 mA (own) | at most 1.218 V | 1.206 V | 1.203 V | 1.206 V | hop core extracted | met |
+| highest VDDINT when Arm falls 4 to 6 ns into a raise (own) | at most 1.32 V | | | 1.263 V | hop core extracted | met |
+| VDDINT error after output trim, both levels, 0.1 and 2 mA | at most 1.5 % | 0.08 % | 0.20 % | 0.02 % | hop core extracted | met |
+| the same, 10 mismatch samples | at most 1.5 % | 0.04 to 0.33 % | | | hop core extracted | met |
+| loop phase margin, both levels, 0.1, 1 and 2 mA | at least 50 deg | 60.5 deg | 57.8 deg | 59.8 deg | hop core extracted | met |
+| start-up settling after the last supply ramp, 2 mA | at most 10 us | 5.2 us | 8.3 us | 3.3 us | hop core extracted | met |
+| highest VDDINT over the three start-up sequences | at most 1.32 V | 1.204 V | 1.201 V | 1.209 V | hop core extracted | met |
+| quiescent current, 0.9 V level, comparators off | at most 180 uA | 149.7 uA | | | hop core extracted | met |
+| VIN rejection at 1 MHz, 2 mA (stretch) | at least 30 dB | 25.6 dB | 15.5 dB | 27.4 dB | hop core extracted | missed |
+| lowest VDDINT under 2 to 400 ns SelectHigh pulses (own) | at least 0.870 V | 0.895 V | 0.890 V | 0.891 V | hop core extracted | met |
 | dropper activations after one falling edge (own) | at most 1 | 1 | 1 | 1 | hop core extracted | met |
 | activations after a 2 ns pulse / fewest after a longer pulse (own) | 0 / at least 1 | 0 / 1 | 0 / 1 | 0 / 1 | hop core extracted | met |
-| VDDINT before each pulse (own) | 0.885 to 0.915 V | 0.900 to 0.901 V | 0.901 to 0.903 V | 0.899 to 0.900 V | hop core extracted | met |
-| 90 ns SelectHigh pulse, fall to below 0.915 V (own) | at most 100 ns | 46.5 ns | 86.3 ns | 20.0 ns | hop core extracted | met |
-| a fall until VDDINT stays in 0.885 to 0.915 V, 0.1 mA, each pulse (own) | at most 20 ns | 4.6 ns | 8.3 ns | 2.9 ns | hop core extracted | met |
-| a fall at 2 mA after a settled 1.2 V until VDDINT stays in the band (own) | at most 20 ns | 3.4 ns | 6.1 ns | 2.2 ns | hop core extracted | met |
-| up-hop at 0.1 mA until VDDINT stays within 1.5 % of 1.2 V (own, stretch) | at most 300 ns | 809 ns | 893 ns | 717 ns | hop core extracted | missed |
+| VDDINT before each pulse (own) | 0.885 to 0.915 V | 0.8996 to 0.9015 V | 0.9010 to 0.9032 V | 0.8989 to 0.9005 V | hop core extracted | met |
+| 90 ns SelectHigh pulse, fall to below 0.915 V (own) | at most 100 ns | 52.8 ns | 93.5 ns | 25.2 ns | hop core extracted | met |
+| a fall until VDDINT stays in 0.885 to 0.915 V, 0.1 mA, each pulse (own) | at most 20 ns | 9.43 ns | 13.05 ns | 7.22 ns | hop core extracted | met |
+| a fall at 2 mA after a settled 1.2 V until VDDINT stays in the band (own) | at most 20 ns | 9.44 ns | 13.12 ns | 7.22 ns | hop core extracted | met |
+| up-hop at 0.1 mA until VDDINT stays within 1.5 % of 1.2 V (own, stretch) | at most 300 ns | 9.85 ns | 126.0 ns | 7.93 ns | hop core extracted | met |
+| deviation of VDDINT from its held level after 1 and 2 ns SelectHigh pulses, either polarity, both levels (own) | at most 1.5 % | 0.13 % | 0.31 % | 0.11 % | hop core extracted | met |
 | follower oxide over start-up, VIN 1.62 and 1.98 V (own) | at most 1.3 V | 0.95 V | 1.09 V | 0.86 V | hop core extracted | met |
-| follower VSD over start-up, VIN 1.62 and 1.98 V (own) | at most 1.4 V | 1.09 V | 1.31 V | 1.23 V | hop core extracted | met |
-| VREF current during the supply hold (own) | at most 10 nA | 2.1 nA | 1.2 nA | 6.1 nA | hop core extracted | met |
-| flag StrongARM offset, low / high, 3 sigma of 10 samples (own) | within 3 mV | 8.20 / 5.86 mV | | | schematic | missed |
-| ldo_ota error at VDDINT, 1.2 / 0.9 V level, 3 sigma of 10 samples (own) | within 4.5 mV | 16.44 / 12.34 mV | | | schematic | missed |
-| load step 0.1 to 2 mA and back in 10 ns at 0.9 V: dip / rise (printed) | none | 390 / 326 mV | 394 / 323 mV | 379 / 332 mV | hop core extracted | printed |
-| model down-hop against the transistors' at the same code (3.361 against 3.395 ns) | at most 15 % | 1.02 % | | | model and hop core extracted | met |
-| search logic bench around the model, failed cases of 29 | 0 | 0 | | | model | met |
+| follower VSD over start-up, VIN 1.62 and 1.98 V (own) | at most 1.4 V | 1.11 V | 1.27 V | 1.23 V | hop core extracted | met |
+| VREF current during the supply hold (own) | at most 10 nA | 4.6 nA | 2.1 nA | 12.1 nA | hop core extracted | missed |
+| flag StrongARM offset, low / high, 3 sigma of 10 samples (own) | within 3 mV | 8.49 / 10.50 mV | | | schematic | missed |
+| ldo_ota error at VDDINT, 1.2 / 0.9 V level, 3 sigma of 10 samples (own) | within 4.5 mV | 27.38 / 20.55 mV | | | schematic | missed |
+| load step 0.1 to 2 mA and back in 10 ns at 0.9 V: dip / rise (printed) | none | 388 / 324 mV | 391 / 321 mV | 377 / 329 mV | hop core extracted | printed |
+| model down-hop against the transistors' at the same code (9.319 against 9.386 ns) | at most 15 % | 0.72 % | | | model and hop core extracted | met |
+| search logic bench around the model, failed cases of 52 | 0 | 0 | | | model | met |
 | outputs unknown after reset | 0 | 0 | | | model | met |
 | routing and antenna violations after the stock OpenROAD flow | 0 | 0 | | | routed | met |
-| worst setup or hold slack, slow / fast library corner, 5 % derate | at least 0 | 0.308 / 0.100 ns | | | routed | met |
+| worst setup or hold slack, slow / fast library corner, 5 % derate | at least 0 | 0.312 / 0.102 ns | | | routed | met |
 
-Every search found code 0110 (typical), 1000 (slow_cold) and 0101 (fast_hot) and raised Done 12.3 clocks after
-SearchStart. The missed rows are listed in signoff/pending with their figures: the two stretch rows and the
-offset budgets that the project set itself for the flags and the OTA; the up-hop at light load is slewed by the
-OTA's output current (Design failures, section 4, three attempts).
+Each nominal search kept dropper code 0111 and raise code 1011 at typical, 0111 and 0111 at slow_cold and 1000
+and 1011 at fast_hot, and raised Done 21.3 clocks after SearchStart. The missed and failing rows are listed in
+signoff/pending with their figures: the stretch rows, the up-hop settling at slow_cold and under mismatch, the
+VREF current at fast_hot, and the offset budgets that the project set itself for the flags and the OTA. With
+the raise code of a production trim at 27 C the up-hop at 0.1 mA settles only after 159.2 ns at slow_cold from a
+level held 3 us, peaking at 1.235 V, and after 82.8 ns at the typical process at -20 C with VDD 1.08 V and VIN
+1.62 V, peaking at 1.223 V (results/fused_runs.md); in the up-hop bench, 700 ns after a fall, it settles after
+126.0 ns at slow_cold and peaks at 1.235 V (results/signoff_split_uphop.md). Only a stretch row of 300 ns
+holds that case yet.
 
 Each drawn block is also signed off on its own, from its extraction, by its configuration in signoff/, which
-`make test` runs after the macro's. The figures below are from `signoff run signoff/CELL.toml` of each block on
-2026-12-22, with the layouts and circuits of commit 15f138b; each printed SIGNOFF PASS.
+`make test` runs after the macro's. The figures below are from `signoff run signoff/CELL.toml` of each block,
+each of which printed SIGNOFF PASS: thr_string and thr_comp on 2026-12-23 with the string's base leg at 25.5 um
+and the comparator's output stage that trips where its mirror balances (results/fused_runs.md), drop_driver and
+dropper on 2026-12-22 with the layouts and circuits of commit 15f138b.
 
 | Block | Row (own) | Limit | typical | slow_cold | fast_hot | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| thr_string | lag behind VDDINT's ratio under a 100 mV/ns fall | at most 50 ps | 12.6 ps | 19.9 ps | 32.2 ps | extracted | met |
-| thr_comp | delay from inp falling at 100 mV/ns through the filtered VREF to above | at most 0.5 ns | 0.461 ns | | | extracted | met |
+| thr_string | lag behind VDDINT's ratio under a 100 mV/ns fall | at most 50 ps | 10.8 ps | 10.4 ps | 21.5 ps | extracted | met |
+| thr_comp | delay from inp falling at 100 mV/ns through the filtered VREF to above | at most 0.5 ns | 0.406 ns | | | extracted | met |
 | drop_driver | slower of the rising and falling delays, dropper gate load | at most 0.15 ns | 0.099 ns | | | extracted | met |
 | dropper | drain current at 0.9 V, gate at VDD | at least 12 mA | 21.1 mA | 12.6 mA | 29.2 mA | extracted | met |
 
@@ -149,13 +157,33 @@ bench above; the design review, section 7, gives their figures.
 
 ## 4. CPU time
 
-With the raise path one system run takes about 18 CPU-minutes at typical and the whole sign-off about 600
-(design review, section 12). Before it:
+In the clean-clone CI run of commit ddcf51c (results/signoff_split_uphop.md), with nothing else on the machine, a
+system run took 33 to 43 minutes of one core with eight runs at once, and an up-hop run, a search and then three
+runs at once, 45 to 54. The 13 system runs that the specification's rows need, the crosstemp bench and the three
+up-hop runs each search once, and the spec check's run folders held 55,213 s of wall time: that CI run took 7863 s
+in all (spec check 7140 s, planted faults 511 s), so the whole sign-off does not finish within the 7200 s that CI
+allows on an 8-core 2.0 GHz machine (design review, section 13, and ci_time in signoff/pending). The sign-off
+starts its runs in the order of the rows, so the third up-hop run starts only when a system run of the second
+round ends, at 74 minutes in that run; it ended 3 minutes after every other run. The machine's speed decides as
+well: the run of commit cb27511, with the same system deck, took 7673 s on the same kind of machine on 2026-12-25,
+and that of df09aad 9666 s a day earlier; the run of commit f05ab43, later on the day of ddcf51c's and
+also alone, took 9210 s (spec check 8365 s), its first eight system runs 41 to 44 minutes against 33 to 35.
+The planted faults are aimed at rows of short benches, the flags, raise_comp and loop benches at typical,
+because the sign-off reruns a fault's row on a patched copy after the spec
+check, one core to a fault. The up-hop bench makes one production trim at 27 C with its corner's process and holds
+that word and those codes at the corner for the select pulses, glitches and 2 mA hops, in three runs at once,
+whose first fall is the fused-code down-hop, and one trim at typical in the crosstemp bench serves its temperature
+hops and supply ends, since each search costs about as much as the hops of a whole bench. The macro benches start
+each operating point from the op_point bench's solution at their corner (benches/nodeset.spice, written by
+`make nodeset` after a change of the circuit), which spares the 1.5 to 2.5 minutes of gmin stepping that each took from
+0 V (design review, section 13).
+
+Before the raise path:
 
 The whole `signoff run signoff/ducdrop.toml` of results/signoff_model_logic.md took 17 min 7 s on 8 cores
 (107.3 CPU-minutes), of which the planted faults took 168 s. The model bench takes about 3 CPU-minutes, the
-logic bench under one and the flow about one. The longest single runs are the select-pulse bench
-(about 5 minutes) and the up-hop bench (about 3 minutes).
+logic bench under one and the flow about one. The longest single runs were the select-pulse bench, then a
+bench of its own (about 5 minutes), and the up-hop bench (about 3 minutes).
 
 ## 5. Layout
 
@@ -168,7 +196,7 @@ extracted netlist at the three corners. Areas are those printed by that run.
 | Block | Matching and wiring | Area | DRC, LVS |
 |---|---|---|---|
 | thr_string | unit rppd resistors and their MIMs as one array, with dummies | 11987 um2 | clean, match |
-| thr_comp | input pair, loads and mirrors each common-centroid between dummies | 1706 um2 | clean, match |
+| thr_comp | input pair, loads and mirrors each common-centroid between dummies | 1756 um2 | clean, match |
 | drop_driver | two inverter stages | 92.6 um2 | clean, match |
 | dropper | lv NMOS fingers, source and drain straps sized for 30 mA | 122.9 um2 | clean, match |
 
@@ -214,10 +242,11 @@ Run the project's own tests and then `signoff run` on every configuration in sig
 make test
 ```
 
-`make uphop`, `make select_pulses`, `make loop` and the other bench names run one bench at typical;
+`make uphop`, `make crosstemp`, `make loop` and the other bench names run one bench at typical;
 `make layout` draws the four blocks and `make pictures` redraws their PNGs. `make flow` runs the stock OpenROAD
 flow on the search logic into build/flow (the flow's own `make lvs` fails as installed and is not run).
-`make model-mc` runs the model's search over 1000 offset draws and writes its record to
+`make nodeset` writes the benches' first guess of the operating point again from the op_point bench at the
+three corners. `make model-mc` runs the model's search over 1000 offset draws and writes its record to
 results/model_search_mc.md. `make curves` draws the datasheet's curves from the last sign-off run of the macro
 (it installs matplotlib into the running Python where it is missing). `.ci/run` installs what CI needs, builds
 everything and calls `make test`.
@@ -235,7 +264,7 @@ The folders are listed below.
 | model/ | real-number SystemVerilog model of the macro, its testbenches and the parameters at typical |
 | tb/ | self-checking bench and reset test of the search logic around the model |
 | flow/ | OpenROAD flow settings, constraints and run script of the search logic |
-| benches/ | ngspice decks, the command benches (crosstemp, model, search_rtl, flow) and the measurement scripts |
+| benches/ | ngspice decks, the command benches (crosstemp, fused, model, search_rtl, flow) and the measurement scripts |
 | signoff/ | locked limits, the sign-off configurations of the macro and of each drawn block, and the pending list |
 | doc/ | datasheet, design review, design failures, the layout pictures, the datasheet's curves and their script |
 | results/ | recorded sign-off runs and the model's offset record |
