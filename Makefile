@@ -9,7 +9,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DRAWN   := dropper drop_driver thr_string thr_comp
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-.PHONY: all check test layout pictures curves flow model-mc nodeset raise_safety $(BENCHES)
+.PHONY: all check test layout pictures curves flow model-mc nodeset raise_safety sweeps $(BENCHES)
 
 all: rtl layout
 
@@ -52,6 +52,11 @@ nodeset: all
 # the model's search over 1000 offset draws, recorded in results/; not part of CI
 model-mc:
 	python3 benches/model_mc.py --draws 1000 --jobs 2
+
+# the longer sweeps that CI leaves out: select pulses and glitches at each corner, the supply ends
+# at typical and the start-up follower at the VIN ends of the other corners; not part of CI
+sweeps: all
+	signoff sim sweeps/ducdrop_sweeps.toml uphop_pulses crosssupply startup -j 8
 
 # the project's own tests
 check:

@@ -3,9 +3,10 @@
 # ============================================================================
 
 # The crosstemp bench trims and searches at 27 C, VDD 1.2 V and VIN 1.8 V, then hops with
-# the word and codes held at -20 C and 85 C and at each end of VIN and VDD. It runs at
-# typical only. The up-hop bench makes the same trim at 27 C with each corner's process
-# and hops at the corner's own conditions.
+# the word and codes held at -20 C and 85 C; with --supplies it hops at each end of VIN and
+# VDD instead, a longer sweep that make sweeps runs. It runs at typical only. The up-hop bench
+# makes the same trim at 27 C with each corner's process and hops at the corner's own
+# conditions.
 
 import os
 import re
@@ -286,16 +287,21 @@ def bench_environment():
     return os.environ["SIGNOFF_DIR"], os.getcwd(), header, os.environ["SIGNOFF_NETLIST"]
 
 
-def main():
+def main(argv=()):
     try:
+        if list(argv) not in ([], ["--supplies"]):
+            raise MeasureError(f"unknown arguments {' '.join(argv)}; the only option is --supplies")
         folder, root, header, netlist = bench_environment()
-        hops = {name: (f"hop at {temp} C", at_temperature(header, temp)) for name, temp in HOP_TEMPS.items()}
-        hops |= {name: (f"hop at {name}", at_supplies(header, {**TYPICAL, **supplies}))
-                 for name, supplies in SUPPLY_ENDS.items()}
+        if argv:
+            hops = {name: (f"hop at {name}", at_supplies(header, {**TYPICAL, **supplies}))
+                    for name, supplies in SUPPLY_ENDS.items()}
+        else:
+            hops = {name: (f"hop at {temp} C", at_temperature(header, temp)) for name, temp in HOP_TEMPS.items()}
         results = search_and_hop(folder, root, netlist, ("trim and search at 27 C and typical supplies",
                                                          production_header(header)), hops, tester=True)
-        for figure, value in supply_worst(results).items():
-            print(f"{figure} = {value:.5g}")
+        if argv:
+            for figure, value in supply_worst(results).items():
+                print(f"{figure} = {value:.5g}")
     except (MeasureError, KeyError, OSError) as error:
         print(f"crosstemp: {error}", file=sys.stderr)
         return 1
@@ -303,4 +309,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,11 +1,13 @@
 # ============================================================================
-# uphop.py  production trim at 27 C, then select pulses, glitches and hops at the corner
+# uphop.py  production trim at 27 C, then hops at the corner with the fused codes
 # ============================================================================
 
 # As in production, the output word is set from a tester reading at 1 mA and both searches
 # run at 0.1 mA, at 27 C, VDD 1.2 V and VIN 1.8 V with the corner's process. The word and
-# codes are then held, as fused, at the corner's own temperature and supplies in the three runs
-# below; the early run's first fall is the fused-code down-hop from a settled 1.2 V at 0.1 mA.
+# codes are then held, as fused, at the corner's own temperature and supplies in two runs at
+# once: the corner run hops down from a settled 1.2 V at 0.1 mA, the fused-code down-hop, and
+# back up 3 us later; the load run hops at 2 mA. With --pulses the same trim is followed by the
+# select pulses and glitches in two runs at once, a longer sweep that make sweeps runs.
 
 import os
 import sys
@@ -16,13 +18,14 @@ from crosstemp import bench_environment, production_header, search_and_hop  # no
 from measure import (MeasureError, crossings, held_codes, highest, lowest, mean, print_figures,  # noqa: E402
                      read_table, settle_time, value_at)
 
-# Three runs at once, each from a settled 1.2 V at 0.1 mA with the fused codes. The early run, from
-# 3 us: a hop from a settled 1.2 V, a 1 ns glitch at 0.9 V and pulses of 2, 20, 90 and 100 ns. The
-# late run: a hop from a settled 1.2 V at 3 us, then 600 ns later a pulse of 400 ns, falls 150, 250
-# and 600 ns after a rise, an up-hop, and low glitches of 1 and 2 ns at 1.2 V, 1 and 1.7 us after it.
-# In one run these come in the same order and spacing, with the late run's pulses 600 ns after the
-# 100 ns pulse's fall. The load run ramps the load to 2 mA from 1 to 3 us, and VDDINT settles at 1.2 V
-# for 7 us before the down-hop at 10 us and the up-hop at 14 us, its last two edges.
+# The select pulses and glitches of --pulses, two runs at once, each from a settled 1.2 V at
+# 0.1 mA with the fused codes. The early run, from 3 us: a hop from a settled 1.2 V, a 1 ns glitch
+# at 0.9 V and pulses of 2, 20, 90 and 100 ns. The late run: a hop from a settled 1.2 V at 3 us,
+# then 600 ns later a pulse of 400 ns, falls 150, 250 and 600 ns after a rise, an up-hop, and low
+# glitches of 1 and 2 ns at 1.2 V, 1 and 1.7 us after it. In one run these come in the same order
+# and spacing, with the late run's pulses 600 ns after the 100 ns pulse's fall. The load run of
+# the default runs ramps the load to 2 mA from 1 to 3 us, and VDDINT settles at 1.2 V for 7 us
+# before the down-hop at 10 us and the up-hop at 14 us, its last two edges.
 CONTROL = """
 rsel     sel_src    selecthigh  1k
 rstart   0          searchstart 1k
@@ -67,7 +70,7 @@ iextra   vddint     0        pwl(0 0 1u 0 3u 1.9m)
 """ + CONTROL.replace("STOP", "15u").replace("NAME", "load")
 
 COLUMNS = pulse_figures.COLUMNS + ["v(xdut.xcore.xldo.gate)"]
-RUNS = ("early", "late", "load")
+PULSE_RUNS = ("early", "late")
 
 BAND_LOW, BAND_HIGH = 0.885, 0.915
 REACH = 1.185
@@ -103,23 +106,24 @@ def load_figures(data):
     }
 
 
-def figures(pulse_runs, load_run):
-    """The select pulses and glitches at 0.1 mA over pulse_runs, in order, then the hops at 2 mA."""
-    result = pulse_figures.combine([pulse_figures.record_events(data) for data in pulse_runs])
-    result.update(load_figures(load_run))
-    return result
-
-
-def main():
+def main(argv=()):
     try:
+        if list(argv) not in ([], ["--pulses"]):
+            raise MeasureError(f"unknown arguments {' '.join(argv)}; the only option is --pulses")
         folder, root, header, netlist = bench_environment()
-        search_and_hop(folder, root, netlist, ("trim and search at 27 C and typical supplies", production_header(header)),
-                       {}, tester=True,
-                       held={"early": ("select pulses and a high glitch with the fused codes", header, EARLY),
-                             "late": ("select pulses, an up-hop and low glitches with the fused codes", header, LATE),
-                             "load": ("hops at 2 mA with the fused codes", header, LOAD)})
-        runs = {name: read_table(os.path.join(folder, f"{name}.dat"), COLUMNS) for name in RUNS}
-        print_figures(figures([runs["early"], runs["late"]], runs["load"]))
+        production = ("trim and search at 27 C and typical supplies", production_header(header))
+        if argv:
+            search_and_hop(folder, root, netlist, production, {}, tester=True,
+                           held={"early": ("select pulses and a high glitch with the fused codes", header, EARLY),
+                                 "late": ("select pulses, an up-hop and low glitches with the fused codes", header,
+                                          LATE)})
+            runs = [read_table(os.path.join(folder, f"{name}.dat"), COLUMNS) for name in PULSE_RUNS]
+            print_figures(pulse_figures.combine([pulse_figures.record_events(data) for data in runs]))
+        else:
+            search_and_hop(folder, root, netlist, production,
+                           {"corner": ("hops at the corner with the fused codes", header)}, tester=True,
+                           held={"load": ("hops at 2 mA with the fused codes", header, LOAD)})
+            print_figures(load_figures(read_table(os.path.join(folder, "load.dat"), COLUMNS)))
     except (MeasureError, KeyError, OSError) as error:
         print(f"uphop: {error}", file=sys.stderr)
         return 1
@@ -127,4 +131,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

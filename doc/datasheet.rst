@@ -174,7 +174,8 @@ VREF at 0.6 V through 2 kOhm.
 =============================
 
 The tables below come from the clean-clone CI run of commit ddcf51c on 2026-12-26, recorded in full in
-results/signoff_split_uphop.md. In that run the four drawn blocks of the hop core (thr_string, thr_comp,
+results/signoff_split_uphop.md. CI now leaves the select-pulse, glitch and supply-end rows and the start-up
+follower at the VIN ends of the other corners to ``make sweeps``; their figures below are from that run. In that run the four drawn blocks of the hop core (thr_string, thr_comp,
 drop_driver, dropper) were simulated from their extracted netlists (capacitance only) and every other block from
 its schematic; the Source column marks such figures *extracted core*. Figures marked *model* come from the
 real-number model. Each limit is the specification's, or the project's own where the row says *own*. A

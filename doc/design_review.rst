@@ -792,7 +792,8 @@ places of the second round, and the third up-hop run and the two fused runs (abo
 after it. Runs of 40 to 65 minutes each of which searches once thus make three rounds: the spec check took 8274 s and the whole run 9666 s (exit 0, SIGNOFF OPEN, faults caught),
 before the short benches and the planted faults, against the 120 minutes that the whole of CI may take; the
 item stays in signoff/pending (ci_time). Commits 1fee2a7 and e906f12, named below, were earlier states of this
-work whose CI did not finish; they are not in the repository's history, whose commit 2c25d1a holds that work.
+work whose CI did not finish; they are not in the repository's history, nor are the other commits named in
+this section and the next, earlier states of the work that commit 058163f holds.
 
 Where the time goes: a search is ten trials, each a down-hop and an up-hop, and each hop of the whole macro
 costs about a minute of CPU. In the system run at typical a microsecond with a trial hop takes 1,450 to 1,840
@@ -868,3 +869,13 @@ section 9), so fitting CI's 120 minutes needs a faster machine or more cores. Th
 the same circuits and benches and two start-up runs fewer, took 9210 s later that day on the same machine
 (spec check 8365 s): its first eight system runs took 41 to 44 minutes against 33 to 35, so the machine's own
 speed moves by about a quarter within a day.
+
+CI's run of commit 058163f, with the same benches as ddcf51c, was stopped at its limit of 7200 s. CI now leaves the
+longer neighbour sweeps to ``make sweeps`` (sweeps/ducdrop_sweeps.toml), as the specification allows: the select
+pulses and glitches at each corner, the hops at the ends of VIN and VDD at typical, and the start-up follower at
+the VIN ends of the other corners, 19 rows in all, which signoff/pending lists as not run in CI. Each up-hop run
+of CI is then its search and two runs at once, the corner's 0.1 mA down-hop and up-hop from a settled 1.2 V
+(whose fall gives the fused-code down-hop) and its 2 mA hops, and the crosstemp run its search and its cold and
+hot hops. By the run folders of commit ddcf51c's run this spares about 150 to 190 minutes of a core, about a
+fifth of the spec check's work. At typical the sweeps gave the figures of that run to the digits printed there
+(results/sweeps_typical.md).

@@ -108,6 +108,13 @@ def test_missing_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert crosstemp.main() == 1
     assert "crosstemp:" in capsys.readouterr().err
+    assert crosstemp.main(["--supplies"]) == 1
+    assert "crosstemp:" in capsys.readouterr().err
+
+
+def test_unknown_argument_fails(capsys):
+    assert crosstemp.main(["--supply"]) == 1
+    assert "--supplies" in capsys.readouterr().err
 
 
 @pytest.fixture

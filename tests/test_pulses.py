@@ -31,13 +31,13 @@ LOAD_OPTIONS = ("fall", "rise", "landing", "excursion", "reach", "extra_edges")
 
 
 def uphop_run(tmp_path, **options):
-    """The bench's figures with the pulses in one run and the hops at 2 mA in a record that ends
-    with them."""
+    """The pulse figures of --pulses from one run, and the hops at 2 mA of the default runs from a
+    record that ends with them."""
     pulse_path, load_path = tmp_path / "pulses.dat", tmp_path / "load.dat"
     pulse_path.write_text(pulses_record.pulses(**{k: v for k, v in options.items() if k not in LOAD_OPTIONS}))
     load_path.write_text(pulses_record.uphop(**options))
-    return uphop.figures([measure.read_table(str(pulse_path), uphop.COLUMNS)],
-                         measure.read_table(str(load_path), uphop.COLUMNS))
+    return {**pulse_figures.figures(measure.read_table(str(pulse_path), uphop.COLUMNS)),
+            **uphop.load_figures(measure.read_table(str(load_path), uphop.COLUMNS))}
 
 
 def events(tmp_path, name, **options):
@@ -274,3 +274,10 @@ def test_uphop_missing_environment_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert uphop.main() == 1
     assert "uphop:" in capsys.readouterr().err
+    assert uphop.main(["--pulses"]) == 1
+    assert "uphop:" in capsys.readouterr().err
+
+
+def test_uphop_unknown_argument_fails(capsys):
+    assert uphop.main(["--pulse"]) == 1
+    assert "--pulses" in capsys.readouterr().err

@@ -157,6 +157,15 @@ bench above; the design review, section 7, gives their figures.
 
 ## 4. CPU time
 
+CI runs every row of signoff/ducdrop.toml and leaves the longer neighbour sweeps to `make sweeps`
+(sweeps/ducdrop_sweeps.toml), as the specification allows for sweeps too long for CI: the select pulses and
+glitches at each corner, the hops at the ends of VIN and VDD at typical, and the start-up follower at the VIN
+ends of the other corners. Those 19 rows are listed in signoff/pending as not run in CI. With them the
+sign-off did not finish within CI's 7200 s; without them each up-hop run is a search and then two runs at once,
+the corner's 0.1 mA hops and its 2 mA hops, and the crosstemp run a search and then its cold and hot hops.
+Their results at typical are in results/sweeps_typical.md and those at every corner in
+results/signoff_split_uphop.md, from a sign-off that still held them.
+
 In the clean-clone CI run of commit ddcf51c (results/signoff_split_uphop.md), with nothing else on the machine, a
 system run took 33 to 43 minutes of one core with eight runs at once, and an up-hop run, a search and then three
 runs at once, 45 to 54. The 13 system runs that the specification's rows need, the crosstemp bench and the three
@@ -245,6 +254,7 @@ make test
 `make uphop`, `make crosstemp`, `make loop` and the other bench names run one bench at typical;
 `make layout` draws the four blocks and `make pictures` redraws their PNGs. `make flow` runs the stock OpenROAD
 flow on the search logic into build/flow (the flow's own `make lvs` fails as installed and is not run).
+`make sweeps` runs the longer sweeps that CI leaves out (section 4) at every corner, eight runs at once.
 `make nodeset` writes the benches' first guess of the operating point again from the op_point bench at the
 three corners. `make model-mc` runs the model's search over 1000 offset draws and writes its record to
 results/model_search_mc.md. `make curves` draws the datasheet's curves from the last sign-off run of the macro

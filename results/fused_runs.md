@@ -10,8 +10,8 @@ only where Newton's method, gmin stepping and source stepping all fail, and at t
 The slow_cold lines ran with it, and their operating points came from the transient fallback.
 
 Commits a00cfa9, e906f12 and 2615204, named below, were states of this work whose CI did not finish in time;
-they are not in the repository's history, whose commit 2c25d1a holds that work. Their circuits are those of
-2c25d1a. e906f12 and 2615204 had its benches but for a later rewrite of how crosstemp.py edits the corner
+they are not in the repository's history, and neither is commit 2c25d1a, an earlier state of the work that
+commit 058163f holds. Their circuits are those of 2c25d1a. e906f12 and 2615204 had its benches but for a later rewrite of how crosstemp.py edits the corner
 header; a00cfa9 still had a select-pulse bench of its own beside the up-hop bench.
 
 ## 1. Drawn blocks

@@ -10,7 +10,7 @@ block from its schematic; signoff labels each such figure "on the schematic", be
 schematic. The verdict was SIGNOFF OPEN: the rows that failed are the seven listed in signoff/pending. The four
 block configurations each ended SIGNOFF PASS, and the project's 172 tests passed. The first table is that run's
 spec/table.md and the second its spec/values.csv, copied unchanged. Commit cb27511 is not in the repository's
-history; commit 2cf49bf holds its circuits, benches and configuration unchanged.
+history: it was an earlier state of the work that commit 058163f holds.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
