@@ -173,10 +173,11 @@ VREF at 0.6 V through 2 kOhm.
 4. Electrical characteristics
 =============================
 
-The tables below come from the clean-clone CI run of commit ddcf51c on 2026-12-26, recorded in full in
-results/signoff_split_uphop.md. CI now leaves the select-pulse, glitch and supply-end rows and the start-up
-follower at the VIN ends of the other corners to ``make sweeps``; their figures below are from that run. In that run the four drawn blocks of the hop core (thr_string, thr_comp,
-drop_driver, dropper) were simulated from their extracted netlists (capacitance only) and every other block from
+The tables below come from the clean-clone CI run of commit d26841d on 2026-12-30, recorded in full in
+results/signoff_sweeps_moved.md. Rows marked *sweep* are run by ``make sweeps`` in place of CI, and their
+figures come from the clean-clone CI run of commit ddcf51c on 2026-12-26, whose sign-off still held them, with
+the same circuits (results/signoff_split_uphop.md). In both runs the four drawn blocks of the hop core (thr_string,
+thr_comp, drop_driver, dropper) were simulated from their extracted netlists (capacitance only) and every other block from
 its schematic; the Source column marks such figures *extracted core*. Figures marked *model* come from the
 real-number model. Each limit is the specification's, or the project's own where the row says *own*. A
 *stretch* row gates nothing.
@@ -248,7 +249,7 @@ corner's process, as a fused part does.
      - 21.3 clocks
      - 21.3 clocks
      - extracted core
-   * - A fall until VDDINT stays in 0.885 to 0.915 V, pulses of 20 to 400 ns, 0.1 mA (own)
+   * - A fall until VDDINT stays in 0.885 to 0.915 V, pulses of 20 to 400 ns, 0.1 mA (own, sweep)
      - at most 20 ns
      - 9.43 ns
      - 13.05 ns
@@ -260,7 +261,7 @@ corner's process, as a fused part does.
      - 13.12 ns
      - 7.22 ns
      - extracted core
-   * - Lowest VDDINT under SelectHigh pulses of 2 to 400 ns (own)
+   * - Lowest VDDINT under SelectHigh pulses of 2 to 400 ns (own, sweep)
      - at least 0.870 V
      - 0.895 V
      - 0.890 V
@@ -294,11 +295,11 @@ The regulator's figures are given below.
      - 13.03 ns
      - 8.02 ns
      - extracted core
-   * - Up-hop at 0.1 mA until VDDINT stays within 1.5 % of 1.2 V (own, stretch)
+   * - Up-hop at 0.1 mA 3 us after a fall, until VDDINT stays within 1.5 % of 1.2 V (own, stretch)
      - at most 300 ns
-     - 9.85 ns
-     - 126.0 ns
-     - 7.93 ns
+     - 9.91 ns
+     - 159.2 ns
+     - 7.99 ns
      - extracted core
    * - VDDINT error after output trim, both levels, 0.1 and 2 mA
      - at most 1.5 %
@@ -404,9 +405,9 @@ project's own unless the row names the specification.
    * - Down-hop with the word and codes of a production trim at 27 C, VDD 1.2 V and VIN 1.8 V, at the
        corner's own temperature and supplies
      - at most 20 ns
-     - 9.39 ns
-     - 13.05 ns
-     - 7.19 ns
+     - 9.44 ns
+     - 13.10 ns
+     - 7.24 ns
      - up-hop bench
    * - Codes found, dropper and raise
      -
@@ -420,7 +421,7 @@ project's own unless the row names the specification.
      - 0110, 1010
      - 1000, 1011
      - up-hop bench
-   * - VDDINT off its level after 1 and 2 ns select pulses of either polarity
+   * - VDDINT off its level after 1 and 2 ns select pulses of either polarity (sweep)
      - at most 1.5 %
      - 0.13 %
      - 0.31 %
@@ -875,8 +876,9 @@ The following figures are not met or not specified, and each is listed in signof
 - With the raise code of a production trim at 27 C, VDD 1.2 V and VIN 1.8 V, the up-hop at 0.1 mA settles within
   1.5 % of 1.2 V only after 159.2 ns at slow_cold from a level held 3 us, peaking at 1.235 V, and after 82.8 ns at
   the typical process at -20 C with VDD 1.08 V and VIN 1.62 V, peaking at 1.223 V, against 20 ns and 1.218 V
-  (results/fused_runs.md); in the up-hop bench, 700 ns after a fall, it settles after 126.0 ns at slow_cold,
-  peaking at 1.235 V (results/signoff_split_uphop.md).
+  (results/fused_runs.md); in the up-hop bench 3 us after a fall it settles after 159.2 ns at slow_cold
+  (results/signoff_sweeps_moved.md), and in its select-pulse runs, 700 ns after a fall, after 126.0 ns, peaking
+  at 1.235 V (results/signoff_split_uphop.md).
 - The model's yield run has not been made again with the simulated raise parameters and the present threshold
   comparator.
 - The tester formula uses the trim step at 0.9 V (0.224 %), while the step at 1.2 V, where the reading is

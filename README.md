@@ -74,8 +74,10 @@ The pins are listed below.
 
 ## 3. Results
 
-The table below is from the clean-clone CI run of commit ddcf51c on 2026-12-26, recorded in full in
-results/signoff_split_uphop.md; doc/datasheet.rst gives the raise path's block figures. The up-hop bench
+The table below is from the clean-clone CI run of commit d26841d on 2026-12-30, recorded in full in
+results/signoff_sweeps_moved.md, but for the rows marked *sweep*, which `make sweeps` runs in place of CI
+(section 4); their figures are from the clean-clone CI run of commit ddcf51c on 2026-12-26, whose sign-off
+still held them (results/signoff_split_uphop.md), with the same circuits. doc/datasheet.rst gives the raise path's block figures. The up-hop bench
 makes a production trim at 27 C, VDD 1.2 V and VIN 1.8 V with each corner's process and then holds that word and
 those codes at the corner, as a fused part does; the system bench searches at each corner's own conditions. The four drawn blocks of
 the hop core (thr_string, thr_comp, drop_driver, dropper) were simulated from their extracted netlists
@@ -90,7 +92,7 @@ corners named, and the down-hops are timed from SelectHigh. A row marked *stretc
 | down-hop to within 15 mV of 0.9 V, 0.1 mA | at most 20 ns | 9.40 ns | 13.04 ns | 7.20 ns | hop core extracted | met |
 | down-hop at typical (stretch) | at most 8 ns | 9.40 ns | | | hop core extracted | missed |
 | down-hop, 10 mismatch samples, trim and search redone (own) | at most 20 ns | 9.32 to 16.91 ns; a part that keeps a code landing below 0.885 V misses 20 ns (about 1 part in 40, design review H11) | | | hop core extracted | failing |
-| down-hop with the word and codes of a production trim at 27 C, at the corner's temperature and supplies (own) | at most 20 ns | 9.39 ns | 13.05 ns | 7.19 ns | hop core extracted | met |
+| down-hop with the word and codes of a production trim at 27 C, at the corner's temperature and supplies (own) | at most 20 ns | 9.44 ns | 13.10 ns | 7.24 ns | hop core extracted | met |
 | undershoot after the search, 0.1 mA | at most 30 mV | 4.2 mV | 0.5 mV | 8.6 mV | hop core extracted | met |
 | undershoot after the search, 10 mismatch samples | at most 30 mV | 0.4 to 13.9 mV | | | hop core extracted | met |
 | undershoot at the fused reset code 1000 (printed) | none | 2.4 mV | 1.9 mV | 7.8 mV | hop core extracted | printed |
@@ -107,17 +109,17 @@ corners named, and the down-hops are timed from SelectHigh. A row marked *stretc
 | highest VDDINT over the three start-up sequences | at most 1.32 V | 1.204 V | 1.201 V | 1.209 V | hop core extracted | met |
 | quiescent current, 0.9 V level, comparators off | at most 180 uA | 149.7 uA | | | hop core extracted | met |
 | VIN rejection at 1 MHz, 2 mA (stretch) | at least 30 dB | 25.6 dB | 15.5 dB | 27.4 dB | hop core extracted | missed |
-| lowest VDDINT under 2 to 400 ns SelectHigh pulses (own) | at least 0.870 V | 0.895 V | 0.890 V | 0.891 V | hop core extracted | met |
-| dropper activations after one falling edge (own) | at most 1 | 1 | 1 | 1 | hop core extracted | met |
-| activations after a 2 ns pulse / fewest after a longer pulse (own) | 0 / at least 1 | 0 / 1 | 0 / 1 | 0 / 1 | hop core extracted | met |
-| VDDINT before each pulse (own) | 0.885 to 0.915 V | 0.8996 to 0.9015 V | 0.9010 to 0.9032 V | 0.8989 to 0.9005 V | hop core extracted | met |
-| 90 ns SelectHigh pulse, fall to below 0.915 V (own) | at most 100 ns | 52.8 ns | 93.5 ns | 25.2 ns | hop core extracted | met |
-| a fall until VDDINT stays in 0.885 to 0.915 V, 0.1 mA, each pulse (own) | at most 20 ns | 9.43 ns | 13.05 ns | 7.22 ns | hop core extracted | met |
+| lowest VDDINT under 2 to 400 ns SelectHigh pulses (own, sweep) | at least 0.870 V | 0.895 V | 0.890 V | 0.891 V | hop core extracted | met |
+| dropper activations after one falling edge (own, sweep) | at most 1 | 1 | 1 | 1 | hop core extracted | met |
+| activations after a 2 ns pulse / fewest after a longer pulse (own, sweep) | 0 / at least 1 | 0 / 1 | 0 / 1 | 0 / 1 | hop core extracted | met |
+| VDDINT before each pulse (own, sweep) | 0.885 to 0.915 V | 0.8996 to 0.9015 V | 0.9010 to 0.9032 V | 0.8989 to 0.9005 V | hop core extracted | met |
+| 90 ns SelectHigh pulse, fall to below 0.915 V (own, sweep) | at most 100 ns | 52.8 ns | 93.5 ns | 25.2 ns | hop core extracted | met |
+| a fall until VDDINT stays in 0.885 to 0.915 V, 0.1 mA, each pulse (own, sweep) | at most 20 ns | 9.43 ns | 13.05 ns | 7.22 ns | hop core extracted | met |
 | a fall at 2 mA after a settled 1.2 V until VDDINT stays in the band (own) | at most 20 ns | 9.44 ns | 13.12 ns | 7.22 ns | hop core extracted | met |
-| up-hop at 0.1 mA until VDDINT stays within 1.5 % of 1.2 V (own, stretch) | at most 300 ns | 9.85 ns | 126.0 ns | 7.93 ns | hop core extracted | met |
-| deviation of VDDINT from its held level after 1 and 2 ns SelectHigh pulses, either polarity, both levels (own) | at most 1.5 % | 0.13 % | 0.31 % | 0.11 % | hop core extracted | met |
-| follower oxide over start-up, VIN 1.62 and 1.98 V (own) | at most 1.3 V | 0.95 V | 1.09 V | 0.86 V | hop core extracted | met |
-| follower VSD over start-up, VIN 1.62 and 1.98 V (own) | at most 1.4 V | 1.11 V | 1.27 V | 1.23 V | hop core extracted | met |
+| up-hop at 0.1 mA 3 us after a fall, until VDDINT stays within 1.5 % of 1.2 V (own, stretch) | at most 300 ns | 9.91 ns | 159.2 ns | 7.99 ns | hop core extracted | met |
+| deviation of VDDINT from its held level after 1 and 2 ns SelectHigh pulses, either polarity, both levels (own, sweep) | at most 1.5 % | 0.13 % | 0.31 % | 0.11 % | hop core extracted | met |
+| follower oxide over start-up, VIN 1.62 and 1.98 V (own, sweep) | at most 1.3 V | 0.95 V | 1.09 V | 0.86 V | hop core extracted | met |
+| follower VSD over start-up, VIN 1.62 and 1.98 V (own, sweep) | at most 1.4 V | 1.11 V | 1.27 V | 1.23 V | hop core extracted | met |
 | VREF current during the supply hold (own) | at most 10 nA | 4.6 nA | 2.1 nA | 12.1 nA | hop core extracted | missed |
 | flag StrongARM offset, low / high, 3 sigma of 10 samples (own) | within 3 mV | 8.49 / 10.50 mV | | | schematic | missed |
 | ldo_ota error at VDDINT, 1.2 / 0.9 V level, 3 sigma of 10 samples (own) | within 4.5 mV | 27.38 / 20.55 mV | | | schematic | missed |
@@ -134,9 +136,9 @@ signoff/pending with their figures: the stretch rows, the up-hop settling at slo
 VREF current at fast_hot, and the offset budgets that the project set itself for the flags and the OTA. With
 the raise code of a production trim at 27 C the up-hop at 0.1 mA settles only after 159.2 ns at slow_cold from a
 level held 3 us, peaking at 1.235 V, and after 82.8 ns at the typical process at -20 C with VDD 1.08 V and VIN
-1.62 V, peaking at 1.223 V (results/fused_runs.md); in the up-hop bench, 700 ns after a fall, it settles after
-126.0 ns at slow_cold and peaks at 1.235 V (results/signoff_split_uphop.md). Only a stretch row of 300 ns
-holds that case yet.
+1.62 V, peaking at 1.223 V (results/fused_runs.md); in the up-hop bench 3 us after a fall it settles after
+159.2 ns at slow_cold (results/signoff_sweeps_moved.md), and in its select-pulse runs, 700 ns after a fall, after
+126.0 ns, peaking at 1.235 V (results/signoff_split_uphop.md). Only stretch rows of 300 ns hold that case yet.
 
 Each drawn block is also signed off on its own, from its extraction, by its configuration in signoff/, which
 `make test` runs after the macro's. The figures below are from `signoff run signoff/CELL.toml` of each block,
@@ -160,32 +162,28 @@ bench above; the design review, section 7, gives their figures.
 CI runs every row of signoff/ducdrop.toml and leaves the longer neighbour sweeps to `make sweeps`
 (sweeps/ducdrop_sweeps.toml), as the specification allows for sweeps too long for CI: the select pulses and
 glitches at each corner, the hops at the ends of VIN and VDD at typical, and the start-up follower at the VIN
-ends of the other corners. Those 19 rows are listed in signoff/pending as not run in CI. With them the
-sign-off did not finish within CI's 7200 s; without them each up-hop run is a search and then two runs at once,
-the corner's 0.1 mA hops and its 2 mA hops, and the crosstemp run a search and then its cold and hot hops.
-Their results at typical are in results/sweeps_typical.md and those at every corner in
-results/signoff_split_uphop.md, from a sign-off that still held them.
+ends of the other corners. Those 19 rows are listed in signoff/pending as not run in CI. Their results at typical
+are in results/sweeps_typical.md and those at every corner in results/signoff_split_uphop.md, from a sign-off
+that still held them.
 
-In the clean-clone CI run of commit ddcf51c (results/signoff_split_uphop.md), with nothing else on the machine, a
-system run took 33 to 43 minutes of one core with eight runs at once, and an up-hop run, a search and then three
-runs at once, 45 to 54. The 13 system runs that the specification's rows need, the crosstemp bench and the three
-up-hop runs each search once, and the spec check's run folders held 55,213 s of wall time: that CI run took 7863 s
-in all (spec check 7140 s, planted faults 511 s), so the whole sign-off does not finish within the 7200 s that CI
-allows on an 8-core 2.0 GHz machine (design review, section 13, and ci_time in signoff/pending). The sign-off
-starts its runs in the order of the rows, so the third up-hop run starts only when a system run of the second
-round ends, at 74 minutes in that run; it ended 3 minutes after every other run. The machine's speed decides as
-well: the run of commit cb27511, with the same system deck, took 7673 s on the same kind of machine on 2026-12-25,
-and that of df09aad 9666 s a day earlier; the run of commit f05ab43, later on the day of ddcf51c's and
-also alone, took 9210 s (spec check 8365 s), its first eight system runs 41 to 44 minutes against 33 to 35.
+The clean-clone CI run of commit d26841d (results/signoff_sweeps_moved.md), alone on an 8-core 2.0 GHz machine,
+took 6372 s in all, with 5738 s of spec check and 429 s of planted faults, against the 7200 s that CI allows and
+the 30 minutes that it aims at (ci_time in signoff/pending). The 13 system runs that the specification's rows
+need take 34 to 35 minutes each with eight at once and hold 27,036 of the spec check's 45,372 s of run time. Each
+up-hop run makes one production trim at 27 C with its corner's process, 25 to 29 minutes, and then holds that
+word and those codes at the corner in two runs at once, its 0.1 mA hops, whose fall is the fused-code down-hop,
+and its 2 mA hops, about 4 minutes. The crosstemp run's trim at typical serves its hops at both temperature ends.
+The sign-off starts its runs in the order of the rows, so the third up-hop run starts when a run of the second
+round ends, at 66 minutes in that run, and it ended at 96 minutes, 2 minutes before the last run of the spec
+check. The machine's speed decides as well: before the sweeps left CI, the run of commit ddcf51c took 7863 s
+(spec check 7140 s, results/signoff_split_uphop.md) and that of f05ab43, later the same day on the same machine
+with two start-up runs fewer, 9210 s.
+
 The planted faults are aimed at rows of short benches, the flags, raise_comp and loop benches at typical,
-because the sign-off reruns a fault's row on a patched copy after the spec
-check, one core to a fault. The up-hop bench makes one production trim at 27 C with its corner's process and holds
-that word and those codes at the corner for the select pulses, glitches and 2 mA hops, in three runs at once,
-whose first fall is the fused-code down-hop, and one trim at typical in the crosstemp bench serves its temperature
-hops and supply ends, since each search costs about as much as the hops of a whole bench. The macro benches start
-each operating point from the op_point bench's solution at their corner (benches/nodeset.spice, written by
-`make nodeset` after a change of the circuit), which spares the 1.5 to 2.5 minutes of gmin stepping that each took from
-0 V (design review, section 13).
+because the sign-off reruns a fault's row on a patched copy after the spec check, one core to a fault. The macro
+benches start each operating point from the op_point bench's solution at their corner (benches/nodeset.spice,
+written by `make nodeset` after a change of the circuit), which spares the 1.5 to 2.5 minutes of gmin stepping
+that each took from 0 V (design review, section 13).
 
 Before the raise path:
 
