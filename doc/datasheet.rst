@@ -175,8 +175,7 @@ VREF at 0.6 V through 2 kOhm.
 
 The tables below come from the clean-clone CI run of commit d26841d on 2026-12-30, recorded in full in
 results/signoff_sweeps_moved.md. Rows marked *sweep* are run by ``make sweeps`` in place of CI, and their
-figures come from the clean-clone CI run of commit ddcf51c on 2026-12-26, whose sign-off still held them, with
-the same circuits (results/signoff_split_uphop.md). In both runs the four drawn blocks of the hop core (thr_string,
+figures come from its run in a clean clone of the same commit (results/sweeps.md). In both runs the four drawn blocks of the hop core (thr_string,
 thr_comp, drop_driver, dropper) were simulated from their extracted netlists (capacitance only) and every other block from
 its schematic; the Source column marks such figures *extracted core*. Figures marked *model* come from the
 real-number model. Each limit is the specification's, or the project's own where the row says *own*. A

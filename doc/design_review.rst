@@ -877,8 +877,8 @@ the VIN ends of the other corners, 19 rows in all, which signoff/pending lists a
 of CI is then its search and two runs at once, the corner's 0.1 mA down-hop and up-hop from a settled 1.2 V
 (whose fall gives the fused-code down-hop) and its 2 mA hops, and the crosstemp run its search and its cold and
 hot hops. By the run folders of commit ddcf51c's run this spares about 150 to 190 minutes of a core, about a
-fifth of the spec check's work. At typical the sweeps gave the figures of that run to the digits printed there
-(results/sweeps_typical.md). The clean-clone CI run of commit d26841d, alone on the machine, then took 6372 s
+fifth of the spec check's work. ``make sweeps`` at every corner, in a clean clone of commit d26841d, took 2492 s and gave
+each figure of that run unchanged (results/sweeps.md). The clean-clone CI run of commit d26841d, alone on the machine, then took 6372 s
 (spec check 5738 s, planted faults 429 s), exit 0, with 45,372 s in its run folders (results/signoff_sweeps_moved.md).
 Its system runs took 34 to 35 minutes in both rounds, where the second round had taken 41 to 42 with three
 decks of each up-hop run beside it, and the third up-hop run, started at 66 minutes, ended 2 minutes before the
