@@ -880,7 +880,7 @@ hot hops. By the run folders of commit ddcf51c's run this spares about 150 to 19
 fifth of the spec check's work. ``make sweeps`` at every corner, in a clean clone of commit d26841d, took 2492 s and gave
 each figure of that run unchanged (results/sweeps.md). The clean-clone CI run of commit d26841d, alone on the machine, then took 6372 s
 (spec check 5738 s, planted faults 429 s), exit 0, with 45,372 s in its run folders (results/signoff_sweeps_moved.md).
-Its system runs took 34 to 35 minutes in both rounds, where the second round had taken 41 to 42 with three
-decks of each up-hop run beside it, and the third up-hop run, started at 66 minutes, ended 2 minutes before the
+Its system runs took 34 to 35 minutes in both rounds, against 40.7 to 42.5 in the second round of ddcf51c's run,
+which had three decks of each up-hop run beside it, and the third up-hop run, started at 66 minutes, ended 2 minutes before the
 last run. The fused-code down-hop, now the corner run's hop from a 1.2 V held 3 us, took 9.44, 13.10 and 7.24 ns
 against 9.39, 13.05 and 7.19 ns as the first fall of the pulse runs.
